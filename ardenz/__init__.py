@@ -1,0 +1,1 @@
+"""Ardenz back end: decimation, ratio and temperature."""

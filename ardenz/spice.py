@@ -1,0 +1,72 @@
+"""Running ngspice decks from the benches."""
+
+import os
+import resource
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
+class SimulationError(RuntimeError):
+    """ngspice failed or printed something that cannot be used."""
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root or not Path(root, "ihp-sg13g2").is_dir():
+        raise SimulationError("PDK_ROOT does not hold ihp-sg13g2")
+    return Path(root)
+
+
+def environment(folder):
+    """ngspice's environment: the kit's OSDI models and one thread."""
+    env = dict(os.environ)
+    env["PDK"] = "ihp-sg13g2"
+    if not env.get("SPICE_USERINIT_DIR"):
+        osdi = sorted((pdk_root() / "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
+        if not osdi:
+            raise SimulationError("the kit's OSDI models are missing")
+        lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi '{path}'" for path in osdi]
+        Path(folder, ".spiceinit").write_text("\n".join(lines) + "\n")
+        env["SPICE_USERINIT_DIR"] = str(folder)
+    return env
+
+
+def run(deck, folder, name):
+    """Run one deck in batch mode; returns its log text and the child CPU seconds."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment(folder),
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = result.stdout
+    (folder / f"{name}.log").write_text(log)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exited {result.returncode} on {path}")
+    for marker in ("Error:", "error:", "failed to load", "Cannot open", "simulation(s) aborted", "Timestep too small", "timestep too small"):
+        if marker in log:
+            line = next(l for l in log.splitlines() if marker in l)
+            raise SimulationError(f"{path}: {line.strip()}")
+    return log, cpu
+
+
+def values(log, names):
+    """Read `name = value` lines printed by a deck."""
+    found = {}
+    for line in log.splitlines():
+        parts = line.split("=")
+        if len(parts) == 2 and parts[0].strip() in names:
+            try:
+                found[parts[0].strip()] = float(parts[1].split()[0])
+            except (ValueError, IndexError):
+                raise SimulationError(f"unreadable line {line!r}")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SimulationError(f"deck printed no {', '.join(missing)}")
+    return found

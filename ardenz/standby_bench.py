@@ -1,0 +1,47 @@
+"""Standby bench: the macro powered down, the bench clock running."""
+
+import os
+import sys
+from pathlib import Path
+
+from .convert_bench import CONTROL_LIBRARY, macro_deck
+from .decisions import RecordError
+from .spice import SimulationError, run, values
+
+SETTLE = 60e-6
+STOP = 100e-6
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    if not CONTROL_LIBRARY.is_file():
+        raise SimulationError(f"{CONTROL_LIBRARY} is not built (make rtl)")
+
+    # Hold the logic idle and average the analog supply once every node has settled
+    control = f"""save EN CLKA i(vdda) i(vddd)
+tran 500n {STOP}
+meas tran idd avg i(vdda) from={SETTLE} to={STOP}
+meas tran en_max max v(EN) from={SETTLE} to={STOP}
+meas tran clka_max max v(CLKA) from={SETTLE} to={STOP}
+echo "idd = $&idd"
+echo "en_max = $&en_max"
+echo "clka_max = $&clka_max"
+"""
+    print("standby: macro powered down", flush=True)
+    log, cpu = run(macro_deck(header, netlist, "Ardenz standby", False, control), folder, "standby")
+    sim = values(log, ["idd", "en_max", "clka_max"])
+    if sim["en_max"] > 0.1 or sim["clka_max"] > 0.1:
+        raise SimulationError("EN or CLKA moved while the macro should be powered down")
+    print(f"idd_na = {-sim['idd'] * 1e9:.3f}")
+    print(f"cpu_s = {cpu:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SimulationError, RecordError, KeyError, OSError) as error:
+        print(f"standby: {error}", file=sys.stderr)
+        sys.exit(1)

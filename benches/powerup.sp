@@ -1,0 +1,80 @@
+* powerup: bias and core from the end of a 100 us supply ramp
+
+* supply ramp, enable tied high
+vdda vdda 0 pwl(0 0 100u {vdd})
+vrep vrep 0 pwl(0 0 100u {vdd})
+ren vdda en 1k
+cen en 0 200f
+
+* device under test
+xbias vdda 0 en vbp vbpc vbn vbnc vcm bias
+xcore vdda 0 en vbp vbpc vbel vbeh vdum core
+
+* static DAC and bias-line load
+xcl vbel 0 cap_cmim w=14.14e-6 l=14.14e-6 m=1
+xch vbeh 0 cap_cmim w=14.14e-6 l=14.14e-6 m=1
+xcd vdum 0 cap_cmim w=81.65e-6 l=81.65e-6 m=1
+xcbp vbp vdda cap_cmim w=18.26e-6 l=18.26e-6 m=1
+xcbpc vbpc vdda cap_cmim w=18.26e-6 l=18.26e-6 m=1
+xcbn vbn 0 cap_cmim w=18.26e-6 l=18.26e-6 m=1
+xcbnc vbnc 0 cap_cmim w=18.26e-6 l=18.26e-6 m=1
+xccm vcm 0 cap_cmim w=18.26e-6 l=18.26e-6 m=1
+
+* replica unit source into its own diode, for the unit current
+xrp rp1 vbp vrep vrep sg13_hv_pmos w=4u l=2u ng=1 m=1
+xrpc rp2 vbpc rp1 vrep sg13_hv_pmos w=4u l=1u ng=1 m=1
+virep rp2 rq 0
+xrq rq rq 0 0 npn13G2 Nx=1
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(vbel) v(vbeh) v(vcm) i(virep) i(vdda)
+tran 10n 160u 0 20n
+
+* final values from the last point
+let ten = 100u
+let last = length(time) - 1
+let iunit = i(virep)
+let iunitf = iunit[last]
+let vbelf = v(vbel)[last]
+let vbehf = v(vbeh)[last]
+let iddf = -i(vdda)[last]
+
+* last instant outside each band
+let outi = abs(iunit - iunitf) gt 0.01 * abs(iunitf)
+let outl = abs(v(vbel) - vbelf) gt 0.5m
+let outh = abs(v(vbeh) - vbehf) gt 0.5m
+let ti = vecmax(time * outi)
+let tv = vecmax(time * outl)
+let tvh = vecmax(time * outh)
+if tvh > tv
+  let tv = tvh
+end
+let bias_settle = (ti - ten) * 1e6
+let vbe_settle = (tv - ten) * 1e6
+if bias_settle < 0
+  let bias_settle = 0
+end
+if vbe_settle < 0
+  let vbe_settle = 0
+end
+
+* report
+let dvbe = (vbehf - vbelf) * 1e3
+let xop = vbelf / (vbehf - vbelf)
+let iunitua = iunitf * 1e6
+let iddua = iddf * 1e6
+let vcmf = v(vcm)[last]
+echo "bias_settle_us = $&bias_settle"
+echo "vbe_settle_us = $&vbe_settle"
+echo "vbel_v = $&vbelf"
+echo "vbeh_v = $&vbehf"
+echo "dvbe_mv = $&dvbe"
+echo "x_op = $&xop"
+echo "iunit_ua = $&iunitua"
+echo "idd_ua = $&iddua"
+echo "vcm_v = $&vcmf"
+shell $ROOT/benches/cputime.sh
+.endc
+.end
