@@ -18,8 +18,8 @@ from .spice import ROOT, SimulationError, run, values
 
 CONTROL_LIBRARY = ROOT / "build/rtl/ardenz_cosim.so"
 PERIOD = 5e-6
-FIRST_EDGE = 5e-6
-STOP = 750e-6
+FIRST_EDGE = 10e-6
+STOP = 755e-6
 
 LOGIC_TO_MACRO = ["EN", "CLKA", "RST1", "RST2", "CODE4", "CODE3", "CODE2", "CODE1", "CODE0", "GUARD", "FINE"]
 
@@ -53,10 +53,10 @@ def macro_deck(header, netlist, title, start, control):
     logic_nodes = " ".join(f"d_{name.lower()}" for name in LOGIC_TO_MACRO)
     logic_outputs = " ".join(f"l_{name.lower()}" for name in LOGIC_TO_MACRO)
     buffers = "\n".join(f"xb_{name.lower()} {name} l_{name.lower()} vddd 0 sg13g2_buf_1" for name in LOGIC_TO_MACRO)
-    start_pulse = f"pwl(0 0 2u 0 2.004u {{vdd_logic}} 7u {{vdd_logic}} 7.004u 0)" if start else "0"
+    start_pulse = f"pwl(0 0 4u 0 4.004u {{vdd_logic}} 12u {{vdd_logic}} 12.004u 0)" if start else "0"
     return f"""* {title}
 {includes(header, netlist)}
-.option method=gear
+.option method=gear itl4=100 chgtol=1e-16
 
 * supplies
 vdda vdda 0 {{vdd}}
@@ -67,7 +67,7 @@ vclk clk_src 0 pulse(0 {{vdd_logic}} {FIRST_EDGE} 4n 4n {PERIOD / 2 - 4e-9} {PER
 rclk clk_src clk_in 1k
 cclk clk_in 0 200f
 xbclk clk_b clk_in vddd 0 sg13g2_buf_1
-vrst rst_src 0 pwl(0 0 1u 0 1.004u {{vdd_logic}})
+vrst rst_src 0 pwl(0 0 2u 0 2.004u {{vdd_logic}})
 rrst rst_src rst_in 1k
 crst rst_in 0 200f
 xbrst rst_b rst_in vddd 0 sg13g2_buf_1
@@ -86,6 +86,23 @@ afromlogic [{logic_nodes}] [{logic_outputs}] fromlogic
 {buffers}
 amonitor [d_dbit d_dtag] [m_dbit m_dtag] monitor
 .model monitor dac_bridge(out_low=0 out_high=1 t_rise=1n t_fall=1n)
+
+* Start enabled, because the powered-down macro has no operating point: the
+* bench holds EN high and each switched-capacitor node at its charge balance,
+* then lets go at 1 ns, so the macro powers down before the logic wakes it.
+vhold hold 0 pwl(0 1 1n 1 1.1n 0)
+.model hold sw(vt=0.5 vh=0.1 ron=1 roff=1e15)
+ven_on en_on 0 {{vdd_logic}}
+shold_en en_on EN hold 0 hold
+ehold_cm1 cm1 0 vol='v(xdut.vbn) + (v(xdut.y1p) + v(xdut.y1n)) / 2 - v(xdut.vcm)'
+shold_cm1 cm1 xdut.xint1.cmfb hold 0 hold
+ehold_cm2 cm2 0 vol='v(xdut.vbn) + (v(xdut.y2p) + v(xdut.y2n)) / 2 - v(xdut.vcm)'
+shold_cm2 cm2 xdut.xint2.cmfb hold 0 hold
+ehold_sum sum 0 vol='v(xdut.vcm)'
+shold_sp sum xdut.sump hold 0 hold
+shold_sn sum xdut.sumn hold 0 hold
+shold_s2p sum xdut.xint2.sp hold 0 hold
+shold_s2n sum xdut.xint2.sn hold 0 hold
 
 * macro
 xdut vdda vddd 0 EN CLKA RST1 RST2 CODE4 CODE3 CODE2 CODE1 CODE0 GUARD FINE DOUT ardenz

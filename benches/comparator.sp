@@ -45,9 +45,10 @@ set num_threads=1
 save v(half) v(halfl) v(strobe) v(dout) v(bsd)
 
 * find the offset on input 1 by bisection, one strobe per run
+* An offset beyond 20 mV pins the result to the end of the range. Compare with gt,
+* because > redirects output inside a control block.
 set lo = -20e-3
 set hi = 20e-3
-set runs = 0
 repeat 12
   let mid = ($lo + $hi) / 2
   set mid = "$&mid"
@@ -60,11 +61,10 @@ repeat 12
   else
     set lo = $mid
   end
-  let runs = $runs + 1
-  set runs = "$&runs"
   destroy all
 end
 let vos_mv = 1e3 * ($lo + $hi) / 2
+echo "vos_mv = $&vos_mv"
 
 * delay for 1 mV either side of the offset
 let base = $lo - 1e-3
@@ -78,6 +78,7 @@ meas tran d_rise when v(dout)=$&hl rise=1 from=110n
 meas tran s_fall when v(strobe)=$&h rise=3
 meas tran d_fall when v(dout)=$&hl fall=1 from=210n
 let delay_ns = 1e9 * max(d_rise - s_rise, d_fall - s_fall)
+echo "delay_ns = $&delay_ns"
 
 * decisions with no offset applied
 alter vbase dc = 0
@@ -95,8 +96,6 @@ meas tran o_sum_neg_b find v(dout) at=1095n
 meas tran b_pos find v(bsd) at=395n
 meas tran b_neg find v(bsd) at=495n
 
-echo "vos_mv = $&vos_mv"
-echo "delay_ns = $&delay_ns"
 let dout_in1_pos = o_in1_pos gt hl
 let dout_in1_neg = o_in1_neg gt hl
 let dout_in2_pos = o_in2_pos gt hl
@@ -118,9 +117,6 @@ echo "dout_sum_neg_b = $&dout_sum_neg_b"
 echo "bsd_pos = $&bsd_pos"
 echo "bsd_neg = $&bsd_neg"
 
-set utime = `cut -d' ' -f14 /proc/$$/stat`
-set stime = `cut -d' ' -f15 /proc/$$/stat`
-let cpu_s = ($utime + $stime) / 100
-echo "cpu_s = $&cpu_s"
+shell $ROOT/benches/cputime.sh
 .endc
 .end

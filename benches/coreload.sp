@@ -30,6 +30,7 @@ xdacn 0 vbel vbeh vbel vdum 0 top c4 0 0 0 0 c4b vdda vdda vdda vdda 0 vdda 0 vd
 set num_threads=1
 save vbel vbeh vdum
 tran 20n 43u
+echo ""
 meas tran vbel_static find v(vbel) at=39.9u
 meas tran vbeh_static find v(vbeh) at=39.9u
 meas tran vbel_sample find v(vbel) at=42.52u

@@ -98,5 +98,7 @@ if found = 1
   echo "sequence_ns = $&sequence_ns"
   echo "levelup_ns = $&levelup_ns"
 end
+
+shell $ROOT/benches/cputime.sh
 .endc
 .end

@@ -183,3 +183,9 @@ C {lab_pin.sym} 2880 -100 0 0 {name=l110 lab=ENB}
 C {lab_pin.sym} 2920 -70 0 0 {name=l111 lab=VSS}
 C {lab_pin.sym} 2920 -100 0 0 {name=l112 lab=VSS}
 T {clamp} 2960 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3100 -100 0 0 {name=MKCM w=1u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3120 -130 0 0 {name=l113 lab=VCM}
+C {lab_pin.sym} 3080 -100 0 0 {name=l114 lab=ENB}
+C {lab_pin.sym} 3120 -70 0 0 {name=l115 lab=VSS}
+C {lab_pin.sym} 3120 -100 0 0 {name=l116 lab=VSS}
+T {clamp, keeps QCM off and VCM defined when powered down} 3160 -110 0 0 0.2 0.2 {}

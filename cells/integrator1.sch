@@ -1,0 +1,191 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 -560 0 0 {name=p1 lab=VDDA}
+C {iopin.sym} -400 -520 0 0 {name=p2 lab=VSS}
+C {iopin.sym} -400 -480 0 0 {name=p3 lab=INP}
+C {iopin.sym} -400 -440 0 0 {name=p4 lab=INN}
+C {opin.sym} -400 -400 0 0 {name=p5 lab=OUTP}
+C {opin.sym} -400 -360 0 0 {name=p6 lab=OUTN}
+C {ipin.sym} -400 -320 0 0 {name=p7 lab=PH1}
+C {ipin.sym} -400 -280 0 0 {name=p8 lab=PH2}
+C {ipin.sym} -400 -240 0 0 {name=p9 lab=PH2D}
+C {ipin.sym} -400 -200 0 0 {name=p10 lab=RST1}
+C {ipin.sym} -400 -160 0 0 {name=p11 lab=VBN}
+C {ipin.sym} -400 -120 0 0 {name=p12 lab=VBNC}
+C {ipin.sym} -400 -80 0 0 {name=p13 lab=VBP}
+C {ipin.sym} -400 -40 0 0 {name=p14 lab=VBPC}
+C {ipin.sym} -400 0 0 0 {name=p15 lab=VCM}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MTAIL w=18u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {tail, 9 units of 2u/2u: the pair plus the cascode bias branch} 60 -10 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=TAIL}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=CMFB}
+C {lab_pin.sym} 20 30 0 0 {name=l3 lab=VSS}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 250 0 0 {name=M1P w=16u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {input pair, wide for weak inversion and high gm/I} 60 240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 220 0 0 {name=l5 lab=DP}
+C {lab_pin.sym} -20 250 0 0 {name=l6 lab=INP}
+C {lab_pin.sym} 20 280 0 0 {name=l7 lab=TAIL}
+C {lab_pin.sym} 20 250 0 0 {name=l8 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 500 0 0 {name=M1N w=16u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {input pair, wide for weak inversion and high gm/I} 60 490 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 470 0 0 {name=l9 lab=DN}
+C {lab_pin.sym} -20 500 0 0 {name=l10 lab=INN}
+C {lab_pin.sym} 20 530 0 0 {name=l11 lab=TAIL}
+C {lab_pin.sym} 20 500 0 0 {name=l12 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 750 0 0 {name=M3P w=8u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {NMOS cascode, half the pair width} 60 740 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 720 0 0 {name=l13 lab=OUTP}
+C {lab_pin.sym} -20 750 0 0 {name=l14 lab=CASN}
+C {lab_pin.sym} 20 780 0 0 {name=l15 lab=DP}
+C {lab_pin.sym} 20 750 0 0 {name=l16 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1000 0 0 {name=M3N w=8u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {NMOS cascode, half the pair width} 60 990 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 970 0 0 {name=l17 lab=OUTN}
+C {lab_pin.sym} -20 1000 0 0 {name=l18 lab=CASN}
+C {lab_pin.sym} 20 1030 0 0 {name=l19 lab=DN}
+C {lab_pin.sym} 20 1000 0 0 {name=l20 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1250 0 0 {name=M5P w=16u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {PMOS cascode, 4 units of 4u/1u on VBPC} 60 1240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1280 0 0 {name=l21 lab=OUTP}
+C {lab_pin.sym} -20 1250 0 0 {name=l22 lab=VBPC}
+C {lab_pin.sym} 20 1220 0 0 {name=l23 lab=PP}
+C {lab_pin.sym} 20 1250 0 0 {name=l24 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 0 0 0 {name=M5N w=16u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {PMOS cascode, 4 units of 4u/1u on VBPC} 760 -10 0 0 0.2 0.2 {}
+C {lab_pin.sym} 720 30 0 0 {name=l25 lab=OUTN}
+C {lab_pin.sym} 680 0 0 0 {name=l26 lab=VBPC}
+C {lab_pin.sym} 720 -30 0 0 {name=l27 lab=PN}
+C {lab_pin.sym} 720 0 0 0 {name=l28 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 250 0 0 {name=M7P w=16u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {load source, 4 units of 4u/2u on VBP} 760 240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 720 280 0 0 {name=l29 lab=PP}
+C {lab_pin.sym} 680 250 0 0 {name=l30 lab=VBP}
+C {lab_pin.sym} 720 220 0 0 {name=l31 lab=VDDA}
+C {lab_pin.sym} 720 250 0 0 {name=l32 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 500 0 0 {name=M7N w=16u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {load source, 4 units of 4u/2u on VBP} 760 490 0 0 0.2 0.2 {}
+C {lab_pin.sym} 720 530 0 0 {name=l33 lab=PN}
+C {lab_pin.sym} 680 500 0 0 {name=l34 lab=VBP}
+C {lab_pin.sym} 720 470 0 0 {name=l35 lab=VDDA}
+C {lab_pin.sym} 720 500 0 0 {name=l36 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 750 0 0 {name=MCB w=4u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {one unit into the cascode bias diode} 760 740 0 0 0.2 0.2 {}
+C {lab_pin.sym} 720 780 0 0 {name=l37 lab=CASN}
+C {lab_pin.sym} 680 750 0 0 {name=l38 lab=VBP}
+C {lab_pin.sym} 720 720 0 0 {name=l39 lab=VDDA}
+C {lab_pin.sym} 720 750 0 0 {name=l40 lab=VDDA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 1000 0 0 {name=MCD w=1u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {long diode on the tail node, so CASN tracks the pair and leaves it 0.3 V of Vds} 760 990 0 0 0.2 0.2 {}
+C {lab_pin.sym} 720 970 0 0 {name=l41 lab=CASN}
+C {lab_pin.sym} 680 1000 0 0 {name=l42 lab=CASN}
+C {lab_pin.sym} 720 1030 0 0 {name=l43 lab=TAIL}
+C {lab_pin.sym} 720 1000 0 0 {name=l44 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 700 1250 0 0 {name=CCP model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
+T {CMFB sense, well above the tail gate capacitance} 740 1240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 700 1220 0 0 {name=l45 lab=OUTP}
+C {lab_pin.sym} 700 1280 0 0 {name=l46 lab=CMFB}
+C {sg13g2_pr/cap_cmim.sym} 1400 0 0 0 {name=CCN model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
+T {CMFB sense, well above the tail gate capacitance} 1440 -10 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1400 -30 0 0 {name=l47 lab=OUTN}
+C {lab_pin.sym} 1400 30 0 0 {name=l48 lab=CMFB}
+C {sg13g2_pr/cap_cmim.sym} 1400 250 0 0 {name=CRP model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
+T {CMFB refresh, equal to the sense capacitor} 1440 240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1400 220 0 0 {name=l49 lab=RP}
+C {lab_pin.sym} 1400 280 0 0 {name=l50 lab=CMS}
+C {sg13g2_pr/cap_cmim.sym} 1400 500 0 0 {name=CRN model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
+T {CMFB refresh, equal to the sense capacitor} 1440 490 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1400 470 0 0 {name=l51 lab=RN}
+C {lab_pin.sym} 1400 530 0 0 {name=l52 lab=CMS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 750 0 0 {name=SROP w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {small switch, low charge injection} 1460 740 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1420 720 0 0 {name=l53 lab=OUTP}
+C {lab_pin.sym} 1380 750 0 0 {name=l54 lab=PH1}
+C {lab_pin.sym} 1420 780 0 0 {name=l55 lab=RP}
+C {lab_pin.sym} 1420 750 0 0 {name=l56 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1000 0 0 {name=SRON w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {small switch, low charge injection} 1460 990 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1420 970 0 0 {name=l57 lab=OUTN}
+C {lab_pin.sym} 1380 1000 0 0 {name=l58 lab=PH1}
+C {lab_pin.sym} 1420 1030 0 0 {name=l59 lab=RN}
+C {lab_pin.sym} 1420 1000 0 0 {name=l60 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1250 0 0 {name=SROC w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {small switch, low charge injection} 1460 1240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1420 1220 0 0 {name=l61 lab=CMFB}
+C {lab_pin.sym} 1380 1250 0 0 {name=l62 lab=PH1}
+C {lab_pin.sym} 1420 1280 0 0 {name=l63 lab=CMS}
+C {lab_pin.sym} 1420 1250 0 0 {name=l64 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 0 0 0 {name=SRRP w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {small switch, low charge injection} 2160 -10 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2120 -30 0 0 {name=l65 lab=VCM}
+C {lab_pin.sym} 2080 0 0 0 {name=l66 lab=PH2}
+C {lab_pin.sym} 2120 30 0 0 {name=l67 lab=RP}
+C {lab_pin.sym} 2120 0 0 0 {name=l68 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 250 0 0 {name=SRRN w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {small switch, low charge injection} 2160 240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2120 220 0 0 {name=l69 lab=VCM}
+C {lab_pin.sym} 2080 250 0 0 {name=l70 lab=PH2}
+C {lab_pin.sym} 2120 280 0 0 {name=l71 lab=RN}
+C {lab_pin.sym} 2120 250 0 0 {name=l72 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 500 0 0 {name=SRRC w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {small switch, low charge injection} 2160 490 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2120 470 0 0 {name=l73 lab=VBN}
+C {lab_pin.sym} 2080 500 0 0 {name=l74 lab=PH2}
+C {lab_pin.sym} 2120 530 0 0 {name=l75 lab=CMS}
+C {lab_pin.sym} 2120 500 0 0 {name=l76 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 750 0 0 {name=SAP w=0.15u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {auto-zero, minimum width for low charge injection} 2160 740 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2120 720 0 0 {name=l77 lab=OUTP}
+C {lab_pin.sym} 2080 750 0 0 {name=l78 lab=PH1}
+C {lab_pin.sym} 2120 780 0 0 {name=l79 lab=INP}
+C {lab_pin.sym} 2120 750 0 0 {name=l80 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1000 0 0 {name=SAN w=0.15u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {auto-zero, minimum width for low charge injection} 2160 990 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2120 970 0 0 {name=l81 lab=OUTN}
+C {lab_pin.sym} 2080 1000 0 0 {name=l82 lab=PH1}
+C {lab_pin.sym} 2120 1030 0 0 {name=l83 lab=INN}
+C {lab_pin.sym} 2120 1000 0 0 {name=l84 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 2100 1250 0 0 {name=CI1P model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+T {Cint1, one of two units} 2140 1240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2100 1220 0 0 {name=l85 lab=INP}
+C {lab_pin.sym} 2100 1280 0 0 {name=l86 lab=FP}
+C {sg13g2_pr/cap_cmim.sym} 2800 0 0 0 {name=CI2P model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+T {Cint1, one of two units} 2840 -10 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2800 -30 0 0 {name=l87 lab=INP}
+C {lab_pin.sym} 2800 30 0 0 {name=l88 lab=FP}
+C {sg13g2_pr/cap_cmim.sym} 2800 250 0 0 {name=CI1N model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+T {Cint1, one of two units} 2840 240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2800 220 0 0 {name=l89 lab=INN}
+C {lab_pin.sym} 2800 280 0 0 {name=l90 lab=FN}
+C {sg13g2_pr/cap_cmim.sym} 2800 500 0 0 {name=CI2N model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+T {Cint1, one of two units} 2840 490 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2800 470 0 0 {name=l91 lab=INN}
+C {lab_pin.sym} 2800 530 0 0 {name=l92 lab=FN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 750 0 0 {name=SOP w=0.15u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {Cint1 output switch, minimum width for low charge injection} 2860 740 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2820 720 0 0 {name=l93 lab=OUTP}
+C {lab_pin.sym} 2780 750 0 0 {name=l94 lab=PH2D}
+C {lab_pin.sym} 2820 780 0 0 {name=l95 lab=FP}
+C {lab_pin.sym} 2820 750 0 0 {name=l96 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 1000 0 0 {name=SON w=0.15u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {Cint1 output switch, minimum width for low charge injection} 2860 990 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2820 970 0 0 {name=l97 lab=OUTN}
+C {lab_pin.sym} 2780 1000 0 0 {name=l98 lab=PH2D}
+C {lab_pin.sym} 2820 1030 0 0 {name=l99 lab=FN}
+C {lab_pin.sym} 2820 1000 0 0 {name=l100 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 1250 0 0 {name=SXP w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {reset: shorts Cint1 only with PH1, via the auto-zero switch} 2860 1240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2820 1220 0 0 {name=l101 lab=OUTP}
+C {lab_pin.sym} 2780 1250 0 0 {name=l102 lab=RST1}
+C {lab_pin.sym} 2820 1280 0 0 {name=l103 lab=FP}
+C {lab_pin.sym} 2820 1250 0 0 {name=l104 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3500 0 0 0 {name=SXN w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {reset: shorts Cint1 only with PH1, via the auto-zero switch} 3560 -10 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3520 -30 0 0 {name=l105 lab=OUTN}
+C {lab_pin.sym} 3480 0 0 0 {name=l106 lab=RST1}
+C {lab_pin.sym} 3520 30 0 0 {name=l107 lab=FN}
+C {lab_pin.sym} 3520 0 0 0 {name=l108 lab=VSS}
