@@ -48,7 +48,7 @@ echo "op_vbeh = $&v(vbeh)"
 """
 
 
-def macro_deck(header, netlist, title, start, control):
+def macro_deck(header, netlist, title, start, control, release):
     """The macro and the control logic, with the bench clock running."""
     logic_nodes = " ".join(f"d_{name.lower()}" for name in LOGIC_TO_MACRO)
     logic_outputs = " ".join(f"l_{name.lower()}" for name in LOGIC_TO_MACRO)
@@ -56,7 +56,7 @@ def macro_deck(header, netlist, title, start, control):
     start_pulse = f"pwl(0 0 4u 0 4.004u {{vdd_logic}} 12u {{vdd_logic}} 12.004u 0)" if start else "0"
     return f"""* {title}
 {includes(header, netlist)}
-.option method=gear itl4=100 chgtol=1e-16
+.option method=gear reltol=1e-4
 
 * supplies
 vdda vdda 0 {{vdd}}
@@ -84,13 +84,14 @@ actl [d_clk d_rstn d_start d_dout] [{logic_nodes} d_dbit d_dtag d_busy] control
 afromlogic [{logic_nodes}] [{logic_outputs}] fromlogic
 .model fromlogic dac_bridge(out_low=0 out_high={{vdd_logic}} t_rise=1n t_fall=1n)
 {buffers}
-amonitor [d_dbit d_dtag] [m_dbit m_dtag] monitor
+amonitor [d_dbit d_dtag d_busy] [m_dbit m_dtag m_busy] monitor
 .model monitor dac_bridge(out_low=0 out_high=1 t_rise=1n t_fall=1n)
 
-* Start enabled, because the powered-down macro has no operating point: the
+* Start enabled, because the powered-down macro has no operating point. The
 * bench holds EN high and each switched-capacitor node at its charge balance,
-* then lets go at 1 ns, so the macro powers down before the logic wakes it.
-vhold hold 0 pwl(0 1 1n 1 1.1n 0)
+* then lets go. The npn13G2 model stalls when it turns on from zero current,
+* so a conversion bench lets go of EN only once the logic has raised it.
+vhold hold 0 pwl(0 1 {release} 1 {release + 0.1e-9} 0)
 .model hold sw(vt=0.5 vh=0.1 ron=1 roff=1e15)
 ven_on en_on 0 {{vdd_logic}}
 shold_en en_on EN hold 0 hold
@@ -117,10 +118,10 @@ set num_threads=1
 
 def conversion_deck(header, netlist):
     """One conversion from the start pulse to EN falling."""
-    control = f"""save m_dbit m_dtag EN i(vdda) xdut.vbel xdut.vbeh
+    control = f"""save m_dbit m_dtag m_busy EN i(vdda) xdut.vbel xdut.vbeh
 tran 500n {STOP}
-meas tran t_on when v(EN)=0.5 rise=1
-meas tran t_off when v(EN)=0.5 fall=1
+meas tran t_on when v(m_busy)=0.5 rise=1
+meas tran t_off when v(m_busy)=0.5 fall=1
 meas tran idd avg i(vdda) from=t_on to=t_off
 meas tran vbel_avg avg v(xdut.vbel) from=t_on to=t_off
 meas tran vbeh_avg avg v(xdut.vbeh) from=t_on to=t_off
@@ -131,7 +132,7 @@ echo "vbel_avg = $&vbel_avg"
 echo "vbeh_avg = $&vbeh_avg"
 wrdata record.txt m_dtag m_dbit
 """
-    return macro_deck(header, netlist, "Ardenz one conversion", True, control)
+    return macro_deck(header, netlist, "Ardenz one conversion", True, control, FIRST_EDGE + 0.2e-6)
 
 
 def read_decisions(path):

@@ -189,3 +189,11 @@ C {lab_pin.sym} 3080 -100 0 0 {name=l114 lab=ENB}
 C {lab_pin.sym} 3120 -70 0 0 {name=l115 lab=VSS}
 C {lab_pin.sym} 3120 -100 0 0 {name=l116 lab=VSS}
 T {clamp, keeps QCM off and VCM defined when powered down} 3160 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3400 -100 0 0 {name=CDCM model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3400 -130 0 0 {name=l117 lab=VCM}
+C {lab_pin.sym} 3400 -70 0 0 {name=l118 lab=VSS}
+T {2 pF, holds VCM against the CMFB charge kicks} 3420 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3600 -100 0 0 {name=CDBN model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3600 -130 0 0 {name=l119 lab=VBN}
+C {lab_pin.sym} 3600 -70 0 0 {name=l120 lab=VSS}
+T {2 pF, holds VBN against the CMFB refresh} 3620 -160 0 0 0.2 0.2 {}
