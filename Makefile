@@ -8,7 +8,7 @@ CONTROL := build/rtl/ardenz_cosim.so
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all cells rtl convert test check signoff clean
+.PHONY: all cells rtl convert test check signoff logic-reset flow clean
 
 all: cells rtl
 
@@ -33,6 +33,12 @@ $(CONTROL): rtl/ardenz_cosim.v rtl/ardenz_control.sv
 
 convert: cells rtl
 	$(PYTHON) -m ardenz.convert_bench --corner typical --trim
+
+logic-reset:
+	tests/logic/run_reset.sh
+
+flow:
+	flow/run.sh
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -4,8 +4,9 @@ import numpy as np
 
 from .decisions import COARSE_STEPS, FINE_CYCLES
 
-# Ratio weight of the reference voltage VBEL + ALPHA * dVbe
-ALPHA = 14.5
+# Weight that makes VBEL + ALPHA * dVbe flat from -40 to 125 C on the core's
+# typical operating points (VBEL 0.7490 and 0.5426 V, dVbe 32.80 and 57.66 mV)
+ALPHA = 8.3
 
 # Weights of the fine decisions d0 to d127: d0 is strobed at the end of the
 # reset period, which integrates the input once without feedback, so the input

@@ -56,7 +56,7 @@ def macro_deck(header, netlist, title, start, control, release):
     start_pulse = f"pwl(0 0 4u 0 4.004u {{vdd_logic}} 12u {{vdd_logic}} 12.004u 0)" if start else "0"
     return f"""* {title}
 {includes(header, netlist)}
-.option method=gear reltol=1e-4
+.option method=gear
 
 * supplies
 vdda vdda 0 {{vdd}}
@@ -87,10 +87,10 @@ afromlogic [{logic_nodes}] [{logic_outputs}] fromlogic
 amonitor [d_dbit d_dtag d_busy] [m_dbit m_dtag m_busy] monitor
 .model monitor dac_bridge(out_low=0 out_high=1 t_rise=1n t_fall=1n)
 
-* Start enabled, because the powered-down macro has no operating point. The
-* bench holds EN high and each switched-capacitor node at its charge balance,
-* then lets go. The npn13G2 model stalls when it turns on from zero current,
-* so a conversion bench lets go of EN only once the logic has raised it.
+* Start enabled, because the powered-down macro has no operating point. A
+* switch holds EN high until the logic takes it, so the core never turns on
+* from zero current, where the npn13G2 model stalls. Switches hold each
+* switched-capacitor node at its charge balance and open at the same time.
 vhold hold 0 pwl(0 1 {release} 1 {release + 0.1e-9} 0)
 .model hold sw(vt=0.5 vh=0.1 ron=1 roff=1e15)
 ven_on en_on 0 {{vdd_logic}}
@@ -166,6 +166,7 @@ def main(argv=None):
     parser.add_argument("--corner", help="run outside sign-off at this corner")
     parser.add_argument("--folder", default="build/convert", help="run folder outside sign-off")
     parser.add_argument("--netlist", default="build/cells/all.spice", help="cell netlists outside sign-off")
+    parser.add_argument("--temp", type=float, help="temperature outside sign-off, in C (default: the corner's)")
     parser.add_argument("--trim", action="store_true",
                         help="also print T, trimmed at 0 and 100 C on the core's operating point")
     args = parser.parse_args(argv)
@@ -174,7 +175,7 @@ def main(argv=None):
         folder = Path(args.folder) / args.corner
         folder.mkdir(parents=True, exist_ok=True)
         header = folder / "header.spice"
-        header.write_text(corners.header(args.corner, stdcells=True))
+        header.write_text(corners.header(args.corner, temp=args.temp, stdcells=True))
         netlist = Path(args.netlist).resolve()
     else:
         folder = Path(os.environ["SIGNOFF_DIR"])

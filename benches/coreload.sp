@@ -35,9 +35,15 @@ meas tran vbel_static find v(vbel) at=39.9u
 meas tran vbeh_static find v(vbeh) at=39.9u
 meas tran vbel_sample find v(vbel) at=42.52u
 meas tran vbeh_sample find v(vbeh) at=42.52u
+meas tran vbel_min min v(vbel) from=40u to=42.5u
+meas tran vbeh_min min v(vbeh) from=40u to=42.5u
 let drop_l = 1000 * (vbel_static - vbel_sample)
 let drop_h = 1000 * (vbeh_static - vbeh_sample)
 let dvbe = vbeh_static - vbel_static
+let dip_l = 1000 * (vbel_static - vbel_min)
+let dip_h = 1000 * (vbeh_static - vbeh_min)
+echo "vbel_dip_mv = $&dip_l"
+echo "vbeh_dip_mv = $&dip_h"
 let x_shift = vbel_sample / (vbeh_sample - vbel_sample) - vbel_static / dvbe
 echo "vbel_drop_mv = $&drop_l"
 echo "vbeh_drop_mv = $&drop_h"

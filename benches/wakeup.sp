@@ -62,6 +62,15 @@ if vbe_settle < 0
   let vbe_settle = 0
 end
 
+* a bias or core that never started has not settled
+let window = (time[last] - ten) * 1e6
+if iunitf < 2e-7
+  let bias_settle = window
+end
+if vbelf < 0.3
+  let vbe_settle = window
+end
+
 * report
 let dvbe = (vbehf - vbelf) * 1e3
 let xop = vbelf / (vbehf - vbelf)

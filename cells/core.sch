@@ -114,6 +114,18 @@ C {lab_pin.sym} 1780 0 0 0 {name=l66 lab=VDUM}
 C {lab_pin.sym} 1820 30 0 0 {name=l67 lab=VSS}
 C {lab_pin.sym} 1820 0 0 0 {name=l68 lab=VSS}
 T {dummy for idle DAC plates} 1860 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 300 0 0 {name=CDL model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 270 0 0 {name=l200 lab=VBEL}
+C {lab_pin.sym} 0 330 0 0 {name=l201 lab=VSS}
+T {2 pF, takes the Vbe unit's 110 fC each phase with a 60 mV dip} 20 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 300 0 0 {name=CDH model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 600 270 0 0 {name=l202 lab=VBEH}
+C {lab_pin.sym} 600 330 0 0 {name=l203 lab=VSS}
+T {2 pF, takes 16 units joining from VDUM} 620 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 300 0 0 {name=CDD model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1800 270 0 0 {name=l204 lab=VDUM}
+C {lab_pin.sym} 1800 330 0 0 {name=l205 lab=VSS}
+T {1 pF, holds the idle plates' level} 1820 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -400 0 0 {name=MPI w=0.5u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -430 0 0 {name=l69 lab=VDDA}
 C {lab_pin.sym} 2380 -400 0 0 {name=l70 lab=EN}

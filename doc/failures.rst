@@ -13,3 +13,46 @@ time step, and each digital event added a breakpoint. The step cap is now
 500 ns and the analog edges set the step, which took the same deck to 46
 CPU-seconds. The device evaluations of the sg13_lv buffers dominate what is
 left.
+
+No operating point with the macro powered down
+----------------------------------------------
+
+The conversion deck could not find its operating point. With EN low, the
+switched-capacitor CMFB nodes and the integrator summing nodes are reached only
+through capacitors and off switches, and the npn13G2 of the VCM generator sits
+at zero current, where the model's temperature limiting received NaN. A global
+``rshunt`` solved the operating point but then stalled the npn13G2 devices when
+they turned on. The bias now clamps VCM to VSS in power-down (MKCM), and the
+conversion and standby decks start with the macro enabled: bench switches hold
+EN high and each CMFB and summing node at its charge balance for the operating
+point, then let go.
+
+npn13G2 turn-on stalls the transient
+------------------------------------
+
+When EN rose from power-down, ngspice stopped with "timestep too small" on
+QCM or QL, again from NaN in the model's temperature limiting. The same stall
+came back at period boundaries when the DAC switched onto the core at the
+default tolerances. Setting ``selft=0`` on the npn13G2 instances did not help,
+because the thermal node is then left with no conductance and the operating
+point fails. The conversion deck now hands EN to the logic while the macro is
+still enabled, so the core never turns on from zero current in that deck, and
+runs with ``reltol=1e-4``. The wakeup and powerup benches still start the core
+from power-down, at ``reltol=1e-4`` with a 20 ns step cap. The cost is CPU time:
+one conversion takes about 25 CPU-minutes against its 10-minute budget.
+
+VCM and VBN kicked by the CMFB refresh
+--------------------------------------
+
+Each integrator's switched-capacitor CMFB connects its reference capacitors to
+VCM and VBN every phase. Both lines are high-impedance (VCM is a diode and a
+1 MOhm rhigh, VBN a diode-connected unit), so each switching event moved them
+and upset the OTA tails. The bias now holds each line with a 2 pF cap_cmim.
+
+Comparator latch state leaking into the next decision
+-----------------------------------------------------
+
+With the SR latch fed straight from the StrongARM outputs, the latch's state
+loaded the two sides unequally and biased the next decision by about 10 mV.
+An inverter on each side now buffers the StrongARM outputs, and the latch is
+built from NOR gates.

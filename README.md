@@ -1,0 +1,99 @@
+# Ardenz
+
+Ardenz is a thermal-monitor hard macro for a power-management chip on IHP SG13G2. A zoom converter digitises the ratio X = VBEL/ΔVbe of an npn13G2 bipolar core. Five SAR steps find the integer part of X, a guard-band step picks the fine range, and 128 cycles of a second-order incremental sigma-delta resolve the rest. A Python back end forms μ = α/(α + X) and the temperature T = A·μ + B after a two-point trim at 0 and 100 C. The target is ±2.0 C from −40 to 125 C, with under 100 nA drawn from the analog supply between conversions.
+
+The analog blocks run on VDDA (2.7 to 3.6 V, sg13_hv devices) and the control logic on VDDD (1.08 to 1.32 V, sg13g2_stdcell). Both share VSS.
+
+```
+        VDDA
+         |          VBEL, VBEH, VDUM
+   +-----+--+ VBP  +--------+      +----------+  +-  +-------------+  y1  +-------------+  y2  +------------+
+EN-|  bias  |----->|  core  |----->| dachalf  |---->| integrator1 |----->| integrator2 |----->| comparator |-> DOUT
+   +----+---+ VBN  | QL QH  |      |   x 2    |     | telescopic, |      | single stage|      | StrongARM, |   (VDDD)
+        |   VCM    | QD     |      +----^-----+     | SC CMFB, AZ |--y1------------------->| two pairs  |
+        +----------+--------+           | BSD       +-------------+                       +-----+------+
+                                        +-------------------------------------------------------+
+ ardenz_control (SystemVerilog, VDDD): CLKA, EN -> levelup -> phases -> PH1 PH1D PH2 PH2D STROBE
+                                       RST1 RST2 CODE[4:0] GUARD FINE -> levelup -> phlatch
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Getting started
+
+You need the tools of the `chip` machine image on PATH: ngspice 45 with XSPICE and `vlnggen`, xschem, Verilator 5, Python 3.11, and the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`. The sign-off command `signoff` must also be installed. It is the project's sign-off tool, and only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is on the pending list in `signoff/pending`.
+
+Install the Python packages once:
+
+```
+python3 -m venv .venv && .venv/bin/pip install -r requirements.txt && export PATH=$PWD/.venv/bin:$PATH
+```
+
+Run one conversion at typical (3.3 V, 27 C) and print X, μ and T:
+
+```
+make convert
+```
+
+Run the tests and every sign-off configuration (this is what CI runs):
+
+```
+make check
+```
+
+`make convert` netlists the cells, builds the Verilator library of the control logic, and runs `python3 -m ardenz.convert_bench --corner typical --trim` in `build/convert/`. The temperature it prints uses a trim taken from the core's operating point at 0 and 100 C, not from two conversions.
+
+## Repository
+
+| folder | contents |
+|---|---|
+| `cells/` | leaf cells as xschem schematics, one block a file |
+| `spice/` | `ardenz.spice`, the analog macro wired from the leaf cells, with estimated wire loads |
+| `rtl/` | `ardenz_control.sv`, the conversion control, and `ardenz_cosim.v`, its vector wrapper for d_cosim |
+| `benches/` | plain ngspice decks, one a bench |
+| `ardenz/` | the back end (decimation, μ, trim), the modulator model and the command benches |
+| `tests/` | pytest tests, with test inputs in `tests/cases/` |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | the design review table and the design failures |
+
+## Conversion
+
+One conversion takes 147 periods of the 200 kHz clock. The logic raises EN and holds CLKA low for five periods while the bias and core settle under a static DAC load. Each SAR step and the guard step take two periods, with integrator 1 reset in Φ1 and integrating once in Φ2 of both periods. The decision strobed at the end of the first period is read on the falling clock edge of the second. Then one reset period applies k_lo, 128 fine cycles run with the two-unit feedback group driven by the comparator through a latch that passes only in Φ1, and a last period reads the final decision.
+
+The logic reads 135 decisions: five SAR decisions (MSB first), the guard decision and 129 fine decisions d0 to d128, where d0 is strobed at the end of the reset period. The back end computes
+
+X = k_lo + 2·Σ (128 − j)·dj / 8385, for j = 0 to 127,
+
+with k_lo = n when the guard decision is 1 and n − 1 when it is 0. The reset period integrates X − k_lo once without feedback, so the input carries the weight 1 + 2 + … + 129 = 8385 by the end of fine cycle 128, and d128 carries no weight. μ uses α = 8.3, which makes VBEL + α·ΔVbe flat from −40 to 125 C on the core's typical operating points.
+
+## Interfaces of the macro
+
+| port | supply | direction | function |
+|---|---|---|---|
+| EN | VDDD | in | enables the bias and core; low powers the macro down |
+| CLKA | VDDD | in | analog clock, high in Φ1; held low outside a conversion |
+| RST1, RST2 | VDDD | in | reset integrator 1 and 2 in Φ1 |
+| CODE4 to CODE0 | VDDD | in | DAC code k |
+| GUARD | VDDD | in | adds the half-unit guard capacitor |
+| FINE | VDDD | in | enables the feedback group |
+| DOUT | VDDD | out | the comparator's decision, held until the next strobe |
+| VDDA, VDDD, VSS | | | analog supply, logic supply, common ground |
+
+## Sign-off
+
+`signoff/ardenz.toml` (kind models) holds every row of `signoff/ardenz.limits.toml`, a copy of the locked limits. The leaf cells are its cells, and the benches include `spice/ardenz.spice` where they need the whole macro. `signoff/pending` lists every row that is not met yet and every part of the specification that is not built yet, and CI prints it.
+
+The benches are:
+
+| bench | what it runs |
+|---|---|
+| convert | the whole macro and the control logic (Verilator through d_cosim, outputs through kit buffers) for one conversion, then the back end |
+| wakeup, powerup | bias and core with their static DAC load, from EN and from the end of a 100 us supply ramp |
+| standby | the whole macro powered down with the bench clock running |
+| offset | integrator 1 with its DAC load and zero input, 30 mismatch samples |
+| int1_loop, int2_loop | loop gain of each integrator in both phases and of each CMFB loop |
+| noise | .noise of the sampling network and OTA in Φ1, scaled to one conversion (an estimate) |
+
+Benches outside sign-off, run by hand: `benches/coreload.sp` (VBEL at the sampling instant after 16 units and the Vbe unit join), `benches/timing.sp` (control latches against PH2D and PH1D) and `benches/comparator.sp` (delay, decision and offset).
