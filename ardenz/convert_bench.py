@@ -48,7 +48,7 @@ echo "op_vbeh = $&v(vbeh)"
 """
 
 
-def macro_deck(header, netlist, title, start, control, release):
+def macro_deck(header, netlist, title, start, control, release, options="", nodeset=""):
     """The macro and the control logic, with the bench clock running."""
     logic_nodes = " ".join(f"d_{name.lower()}" for name in LOGIC_TO_MACRO)
     logic_outputs = " ".join(f"l_{name.lower()}" for name in LOGIC_TO_MACRO)
@@ -56,8 +56,8 @@ def macro_deck(header, netlist, title, start, control, release):
     start_pulse = f"pwl(0 0 4u 0 4.004u {{vdd_logic}} 12u {{vdd_logic}} 12.004u 0)" if start else "0"
     return f"""* {title}
 {includes(header, netlist)}
-.option method=gear
-
+.option method=gear {options}
+{nodeset}
 * supplies
 vdda vdda 0 {{vdd}}
 vddd vddd 0 {{vdd_logic}}
@@ -116,7 +116,33 @@ set num_threads=1
 """
 
 
-def conversion_deck(header, netlist):
+def operating_point(header, netlist, folder, start, release):
+    """Node voltages of the macro's starting state, found at a tight tolerance.
+
+    The conversion itself runs at ngspice's default tolerance, where the
+    operating point of the enabled macro often fails to converge; seeding it
+    with these voltages as .nodeset lets it converge at once.
+    """
+    control = "op\nprint all\n"
+    deck = macro_deck(header, netlist, "Ardenz starting state", start, control, release, options="reltol=1e-4")
+    log, cpu = run(deck, folder, "start")
+    voltages = {}
+    for line in log.splitlines():
+        parts = line.split("=")
+        if len(parts) != 2 or "#" in parts[0] or "(" in parts[0]:
+            continue
+        name = parts[0].strip()
+        try:
+            voltages[name] = float(parts[1])
+        except ValueError:
+            continue
+    if not any(name.startswith("xdut.") for name in voltages):
+        raise SimulationError("the starting state printed no node of the macro")
+    lines = [f".nodeset v({name})={value:.6g}" for name, value in sorted(voltages.items())]
+    return "\n".join(lines) + "\n", cpu
+
+
+def conversion_deck(header, netlist, nodeset=""):
     """One conversion from the start pulse to EN falling."""
     control = f"""save m_dbit m_dtag m_busy EN i(vdda) xdut.vbel xdut.vbeh
 tran 500n {STOP}
@@ -132,7 +158,7 @@ echo "vbel_avg = $&vbel_avg"
 echo "vbeh_avg = $&vbeh_avg"
 wrdata record.txt m_dtag m_dbit
 """
-    return macro_deck(header, netlist, "Ardenz one conversion", True, control, FIRST_EDGE + 0.2e-6)
+    return macro_deck(header, netlist, "Ardenz one conversion", True, control, FIRST_EDGE + 0.2e-6, nodeset=nodeset)
 
 
 def read_decisions(path):
@@ -189,8 +215,11 @@ def main(argv=None):
     op = values(log, ["op_vbel", "op_vbeh"])
     x_op = op["op_vbel"] / (op["op_vbeh"] - op["op_vbel"])
 
+    print("convert: starting state of the macro", flush=True)
+    nodeset, cpu_start = operating_point(header, netlist, folder, True, FIRST_EDGE + 0.2e-6)
+
     print("convert: one conversion on transistors", flush=True)
-    log, cpu_conversion = run(conversion_deck(header, netlist), folder, "conversion")
+    log, cpu_conversion = run(conversion_deck(header, netlist, nodeset), folder, "conversion")
     sim = values(log, ["t_on", "t_off", "idd", "vbel_avg", "vbeh_avg"])
     record = Record.from_stream(read_decisions(folder / "record.txt"))
     (folder / "decisions.txt").write_text(record.text())
@@ -206,7 +235,7 @@ def main(argv=None):
     print(f"mu = {float(backend.mu(x)):.6f}")
     print(f"conversion_us = {(sim['t_off'] - sim['t_on']) * 1e6:.3f}")
     print(f"idd_ua = {-sim['idd'] * 1e6:.3f}")
-    print(f"cpu_s = {cpu_op + cpu_conversion:.1f}")
+    print(f"cpu_s = {cpu_op + cpu_start + cpu_conversion:.1f}")
     if args.trim:
         print_temperature(args.corner, x, netlist, folder)
     return 0

@@ -30,7 +30,7 @@ echo "en_max = $&en_max"
 echo "clka_max = $&clka_max"
 """
     print("standby: macro powered down", flush=True)
-    log, cpu = run(macro_deck(header, netlist, "Ardenz standby", False, control, 1e-9), folder, "standby")
+    log, cpu = run(macro_deck(header, netlist, "Ardenz standby", False, control, 1e-9, options="reltol=1e-4"), folder, "standby")
     sim = values(log, ["idd", "en_max", "clka_max"])
     if sim["en_max"] > 0.1 or sim["clka_max"] > 0.1:
         raise SimulationError("EN or CLKA moved while the macro should be powered down")

@@ -25,15 +25,18 @@ C2P in2p 0 200f
 R2N cm in2n 1k
 C2N in2n 0 200f
 
-* strobe and phase 1, each cycle 100 ns
+* strobe and phases 1 and 2, each cycle 100 ns; the inputs are held from PH2 falling
 VSTR strsrc 0 PULSE(0 {vdd} 20n 3n 3n 47n 100n)
 RSTR strsrc strobe 1k
 CSTR strobe 0 200f
 VPH1 ph1src 0 PULSE(0 {vdd} 35n 3n 3n 30n 100n)
 RPH1 ph1src ph1 1k
 CPH1 ph1 0 200f
+VPH2 ph2src 0 PULSE({vdd} 0 10n 3n 3n 62n 100n)
+RPH2 ph2src ph2 1k
+CPH2 ph2 0 200f
 
-XCMP vdda vddd 0 in1p in1n in2p in2n strobe ph1 bsd bsdb dout comparator
+XCMP vdda vddd 0 in1p in1n in2p in2n strobe ph1 ph2 bsd bsdb dout comparator
 
 * loads: feedback switch gates and a logic input
 XCBSD bsd 0 cap_cmim w=10u l=10u

@@ -108,16 +108,16 @@ C {lab_pin.sym} 1280 -300 0 0 {name=l60 lab=VBPC}
 C {lab_pin.sym} 1320 -270 0 0 {name=l61 lab=VCM}
 C {lab_pin.sym} 1320 -300 0 0 {name=l62 lab=VDDA}
 T {half unit cascode} 1360 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1320 -200 0 0 {name=RCM w=0.5e-6 l=340u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1320 -200 0 0 {name=RCM w=0.5e-6 l=60u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1320 -230 0 0 {name=l63 lab=VCM}
-C {lab_pin.sym} 1320 -170 0 0 {name=l64 lab=QCM}
-T {flattens VCM over temperature} 1380 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1300 -100 0 0 {name=QCM model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1320 -130 0 0 {name=l65 lab=QCM}
-C {lab_pin.sym} 1280 -100 0 0 {name=l66 lab=QCM}
+C {lab_pin.sym} 1320 -170 0 0 {name=l64 lab=NCM}
+T {PTAT drop, sets VCM near 1.2 V} 1380 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -100 0 0 {name=MCM w=0.5u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 -130 0 0 {name=l65 lab=NCM}
+C {lab_pin.sym} 1280 -100 0 0 {name=l66 lab=NCM}
 C {lab_pin.sym} 1320 -70 0 0 {name=l67 lab=VSS}
 C {lab_pin.sym} 1320 -100 0 0 {name=l68 lab=VSS}
-T {diode, CTAT half of VCM} 1360 -110 0 0 0.2 0.2 {}
+T {long diode, Vgs near threshold; an npn13G2 here stalled the simulator} 1360 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -400 0 0 {name=MSP1 w=0.5u l=80u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -430 0 0 {name=l69 lab=VDDA}
 C {lab_pin.sym} 1480 -400 0 0 {name=l70 lab=ENB}
@@ -188,7 +188,7 @@ C {lab_pin.sym} 3120 -130 0 0 {name=l113 lab=VCM}
 C {lab_pin.sym} 3080 -100 0 0 {name=l114 lab=ENB}
 C {lab_pin.sym} 3120 -70 0 0 {name=l115 lab=VSS}
 C {lab_pin.sym} 3120 -100 0 0 {name=l116 lab=VSS}
-T {clamp, keeps QCM off and VCM defined when powered down} 3160 -110 0 0 0.2 0.2 {}
+T {clamp, holds VCM at VSS when powered down} 3160 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3400 -100 0 0 {name=CDCM model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3400 -130 0 0 {name=l117 lab=VCM}
 C {lab_pin.sym} 3400 -70 0 0 {name=l118 lab=VSS}

@@ -13,6 +13,7 @@ C {ipin.sym} -400 -480 0 0 {name=p6 lab=IN2P}
 C {ipin.sym} -400 -440 0 0 {name=p7 lab=IN2N}
 C {ipin.sym} -400 -400 0 0 {name=p8 lab=STROBE}
 C {ipin.sym} -400 -360 0 0 {name=p9 lab=PH1}
+C {ipin.sym} -400 -340 0 0 {name=p13 lab=PH2}
 C {opin.sym} -400 -320 0 0 {name=p10 lab=BSD}
 C {opin.sym} -400 -280 0 0 {name=p11 lab=BSDB}
 C {opin.sym} -400 -240 0 0 {name=p12 lab=DOUT}
@@ -25,25 +26,25 @@ C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=M1P w=80u l=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {200 um2 for offset, wide for gm/Id} 240 40 0 0 0.15 0.15 {}
 C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=XP}
-C {lab_pin.sym} 180 0 0 0 {name=l6 lab=IN1P}
+C {lab_pin.sym} 180 0 0 0 {name=l6 lab=G1P}
 C {lab_pin.sym} 220 30 0 0 {name=l7 lab=TAIL}
 C {lab_pin.sym} 220 0 0 0 {name=l8 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=M2P w=80u l=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {200 um2 for offset, wide for gm/Id} 440 40 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 -30 0 0 {name=l9 lab=XP}
-C {lab_pin.sym} 380 0 0 0 {name=l10 lab=IN2P}
+C {lab_pin.sym} 380 0 0 0 {name=l10 lab=G2P}
 C {lab_pin.sym} 420 30 0 0 {name=l11 lab=TAIL}
 C {lab_pin.sym} 420 0 0 0 {name=l12 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=M1N w=80u l=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {200 um2 for offset, wide for gm/Id} 640 40 0 0 0.15 0.15 {}
 C {lab_pin.sym} 620 -30 0 0 {name=l13 lab=XM}
-C {lab_pin.sym} 580 0 0 0 {name=l14 lab=IN1N}
+C {lab_pin.sym} 580 0 0 0 {name=l14 lab=G1N}
 C {lab_pin.sym} 620 30 0 0 {name=l15 lab=TAIL}
 C {lab_pin.sym} 620 0 0 0 {name=l16 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=M2N w=80u l=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {200 um2 for offset, wide for gm/Id} 840 40 0 0 0.15 0.15 {}
 C {lab_pin.sym} 820 -30 0 0 {name=l17 lab=XM}
-C {lab_pin.sym} 780 0 0 0 {name=l18 lab=IN2N}
+C {lab_pin.sym} 780 0 0 0 {name=l18 lab=G2N}
 C {lab_pin.sym} 820 30 0 0 {name=l19 lab=TAIL}
 C {lab_pin.sym} 820 0 0 0 {name=l20 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=MLA w=8u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -220,3 +221,24 @@ C {lab_pin.sym} 620 1170 0 0 {name=l133 lab=DOUT}
 C {lab_pin.sym} 580 1200 0 0 {name=l134 lab=QB}
 C {lab_pin.sym} 620 1230 0 0 {name=l135 lab=VSS}
 C {lab_pin.sym} 620 1200 0 0 {name=l136 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -300 0 0 {name=MH1 w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {opens on PH2, so the strobe kick stays off the integrators} 40 -360 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 -330 0 0 {name=lh1 lab=IN1P}
+C {lab_pin.sym} -20 -300 0 0 {name=lh2 lab=PH2}
+C {lab_pin.sym} 20 -270 0 0 {name=lh3 lab=G1P}
+C {lab_pin.sym} 20 -300 0 0 {name=lh4 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 -300 0 0 {name=MH2 w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 -330 0 0 {name=lh5 lab=IN2P}
+C {lab_pin.sym} 180 -300 0 0 {name=lh6 lab=PH2}
+C {lab_pin.sym} 220 -270 0 0 {name=lh7 lab=G2P}
+C {lab_pin.sym} 220 -300 0 0 {name=lh8 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -300 0 0 {name=MH3 w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -330 0 0 {name=lh9 lab=IN1N}
+C {lab_pin.sym} 380 -300 0 0 {name=lh10 lab=PH2}
+C {lab_pin.sym} 420 -270 0 0 {name=lh11 lab=G1N}
+C {lab_pin.sym} 420 -300 0 0 {name=lh12 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 -300 0 0 {name=MH4 w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -330 0 0 {name=lh13 lab=IN2N}
+C {lab_pin.sym} 580 -300 0 0 {name=lh14 lab=PH2}
+C {lab_pin.sym} 620 -270 0 0 {name=lh15 lab=G2N}
+C {lab_pin.sym} 620 -300 0 0 {name=lh16 lab=VSS}

@@ -23,9 +23,11 @@ here is a bench of ``signoff/ardenz.toml`` unless it says otherwise.
      - Every control passes a phlatch that is transparent only while PH1 is
        high. Reset switches close only when both their RST line and PH1 are
        high. EN falls one period after the last strobe.
-     - ``benches/timing.sp`` (PH2D to Q and Q to PH1D margins), run at each
-       corner by hand; convert at typical. A conversion at typical, 0 C is
-       listed as open in ``signoff/pending`` until it has been run.
+     - ``benches/timing.sp``, run by hand at each corner: Q moves 31.8, 42.9
+       and 32.3 ns after PH2D falls and 32.5, 39.8 and 33.0 ns before PH1D
+       rises (typical, slow, fast), with at least 23.8 ns between phase edges.
+       The convert bench at typical. A conversion at typical process, 0 C
+       is listed in ``signoff/pending`` until it has run to its end.
    * - R2
      - A SAR step that resets in its first period and integrates in its
        second strobes after the edge on which the next code must leave.
@@ -41,8 +43,9 @@ here is a bench of ``signoff/ardenz.toml`` unless it says otherwise.
      - serious
      - Idle units park on VDUM, the voltage of a third diode-connected
        npn13G2 with its own unit source.
-     - ``benches/coreload.sp`` at the slow corner (VBEL at the sampling
-       instant after 16 units and the Vbe unit join); x_accuracy at slow.
+     - ``benches/coreload.sp`` at the slow corner, run by hand: VBEL dips
+       39 mV when 16 units and the Vbe unit join and is back within 0.2 uV at
+       the sampling instant, a shift of 1.5e-4 in X. x_accuracy at slow.
    * - R4
      - The model bench re-ran a whole conversion at every corner and sample,
        so CI could not finish in its time.
@@ -108,3 +111,14 @@ here is a bench of ``signoff/ardenz.toml`` unless it says otherwise.
        nothing.
      - ``tests/test_backend.py`` (residues from 0.2 to 1.8 and the weight of
        d0 and d128).
+   * - K1
+     - Found in the first whole conversion, not in the review. STROBE rises
+       while Cint1 still closes integrator 1's loop, so the StrongARM's
+       kickback moves y1 by a decision-dependent amount that Cint1 keeps when
+       PH2D opens a few ns later. X read 0.069 low at typical.
+     - serious
+     - The comparator samples y1 and y2 on its own gates through switches
+       that open when PH2 falls, before STROBE. The comparator gains a PH2
+       port.
+     - convert at typical; y1 at PH2D falling against its settled value in a
+       62 us run of the conversion deck, by hand.

@@ -25,7 +25,10 @@ at zero current, where the model's temperature limiting received NaN. A global
 they turned on. The bias now clamps VCM to VSS in power-down (MKCM), and the
 conversion and standby decks start with the macro enabled: bench switches hold
 EN high and each CMFB and summing node at its charge balance for the operating
-point, then let go.
+point, then let go. The enabled macro's operating point still failed to
+converge at the default tolerance, so the convert bench first finds it at
+``reltol=1e-4`` and passes every node voltage to the conversion as
+``.nodeset``.
 
 npn13G2 turn-on stalls the transient
 ------------------------------------
@@ -40,6 +43,37 @@ still enabled, so the core never turns on from zero current in that deck, and
 runs with ``reltol=1e-4``. The wakeup and powerup benches still start the core
 from power-down, at ``reltol=1e-4`` with a 20 ns step cap. The cost is CPU time:
 one conversion takes about 25 CPU-minutes against its 10-minute budget.
+
+npn13G2 in the VCM generator
+----------------------------
+
+The diode-connected npn13G2 that gave VCM its CTAT part was the device named
+in most of the stalls above. It sat behind a 1 MOhm rhigh with almost no
+capacitance of its own. It is now a long sg13_hv_nmos diode (0.5/8 um) under a
+shorter rhigh, and VCM runs from 1.06 V (slow, −40 C) to 1.41 V (fast, 125 C)
+in the bias bench's operating points, against 1.16 to 1.39 V before.
+
+Comparator kickback into Cint1
+------------------------------
+
+The first whole conversion at typical read X 0.069 low. Its fine decisions
+repeated 1000 for all 129 cycles. The StrongARM's input pairs (200 um² each)
+kicked the integrator outputs by 200 mV common mode and by up to 40 % of y1
+differentially when STROBE rose, and PH2D opened Cint1 about 4 ns later, before
+integrator 1 had recovered. Cint1 kept a state that depended on the decision.
+The comparator now holds its inputs on its own gates through switches that open
+when PH2 falls, before STROBE rises, so the kick no longer reaches the
+integrators. y1 at PH2D falling is now within 0.8 % of its settled value.
+
+Phase gaps shorter in the macro than in the timing bench
+--------------------------------------------------------
+
+The phase generator's gaps come from the loads on its outputs. The timing
+bench loaded PH1D and PH2D with 2 pF each, several times the real switch
+gates, and showed at least 23.8 ns between edges. In the macro at typical the
+gaps are 7.6 ns (PH2 to STROBE), 3.6 ns (STROBE to PH2D) and 6.4 ns (PH2D to
+PH1). The order still holds, because each edge is gated by the one before it,
+but the 20 ns rule is not met. This is listed as open.
 
 VCM and VBN kicked by the CMFB refresh
 --------------------------------------

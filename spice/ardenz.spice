@@ -44,7 +44,7 @@ xdacn VSS  VBEL VBEH VBEL VDUM VSS SUMN
 * loop filter and quantiser
 xint1 VDDA VSS SUMP SUMN Y1P Y1N PH1 PH2 PH2D rst1_q VBN VBNC VBP VBPC VCM integrator1
 xint2 VDDA VSS Y1P Y1N Y2P Y2N PH1 PH2 rst2_q VBN VBNC VBP VBPC VCM integrator2
-xcmp VDDA VDDD VSS Y1P Y1N Y2P Y2N STROBE PH1 BSD BSDB DOUT comparator
+xcmp VDDA VDDD VSS Y1P Y1N Y2P Y2N STROBE PH1 PH2 BSD BSDB DOUT comparator
 
 * wire loads, estimates until the macro is drawn
 cw_sump SUMP VSS 60f
