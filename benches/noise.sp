@@ -25,6 +25,7 @@ xln y1n 0 cap_cmim w=10e-6 l=10e-6 m=1
 ehold cmhold 0 vol='v(vbn) + (v(y1p) + v(y1n)) / 2 - v(vcm)'
 lhold cmhold xint1.cmfb 1e12
 
+.option reltol=1e-4
 .control
 set num_threads=1
 op

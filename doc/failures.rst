@@ -12,7 +12,10 @@ buffers, took 59 CPU-seconds for 750 us. The 50 ns print step capped every
 time step, and each digital event added a breakpoint. The step cap is now
 500 ns and the analog edges set the step, which took the same deck to 46
 CPU-seconds. The device evaluations of the sg13_lv buffers dominate what is
-left.
+left. With every block in place, one conversion takes 21 to 22 CPU-minutes at
+each corner, over the 10-minute budget of the plan, because each period needs
+about 500 time points through its phase edges and each point costs about
+3 ms of PSP evaluations. This is listed as open.
 
 No operating point with the macro powered down
 ----------------------------------------------
@@ -39,10 +42,22 @@ came back at period boundaries when the DAC switched onto the core at the
 default tolerances. Setting ``selft=0`` on the npn13G2 instances did not help,
 because the thermal node is then left with no conductance and the operating
 point fails. The conversion deck now hands EN to the logic while the macro is
-still enabled, so the core never turns on from zero current in that deck, and
-runs with ``reltol=1e-4``. The wakeup and powerup benches still start the core
-from power-down, at ``reltol=1e-4`` with a 20 ns step cap. The cost is CPU time:
-one conversion takes about 25 CPU-minutes against its 10-minute budget.
+still enabled, so the core never turns on from zero current in that deck. The
+wakeup and powerup benches still start the core from power-down, at
+``reltol=1e-4`` with a 20 ns step cap. The core's outputs also carry
+decoupling now (below), which keeps the npn13G2 devices out of the deep dips
+that the DAC caused.
+
+Vbe unit charge dipping VBEL
+----------------------------
+
+``benches/coreload.sp`` showed VBEL dipping by 487 mV at the slow corner when
+the Vbe unit and 16 units joined in Φ1, because the Vbe unit takes about
+110 fC from VBEL and the node had only its wiring and the diode. VBEL recovered
+before the sampling instant, but the dip turned QL nearly off every period. The
+core now holds VBEL and VBEH with 2 pF and VDUM with 1 pF of cap_cmim, and the
+dip is 39 mV. Both settling rows still hold with at most 7.8 us at the slow
+corner, −40 C.
 
 npn13G2 in the VCM generator
 ----------------------------

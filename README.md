@@ -19,7 +19,28 @@ EN-|  bias  |----->|  core  |----->| dachalf  |---->| integrator1 |----->| integ
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no block is drawn yet) and was made on 2026-12-19 by the local run named beside it. The convert figures come from `python3 -m ardenz.convert_bench --corner CORNER`, which writes the same decks as the sign-off run. The other benches were run with `signoff sim signoff/ardenz.toml BENCH --corner CORNER`. CI's `signoff run` repeats all of them, and its report is `build/signoff/ardenz/report.json`.
+
+| row | limit | typical | slow | fast | run |
+|---|---|---|---|---|---|
+| x_accuracy_typical, x_accuracy (converted X minus X of the core's operating point) | ±0.02 | −0.0073 (X 15.573) | −0.0062 (X 22.846) | −0.0078 (X 9.489) | convert |
+| converting_current | ≤ 40 uA | 25.8 uA | | | convert |
+| bias_settling_enable (−40 C / 125 C) | ≤ 20 us | 5.8 / 4.4 us | 7.8 / 5.8 us | 4.2 / 3.3 us | wakeup |
+| vbe_settling_enable (−40 C / 125 C) | ≤ 20 us | 5.2 / 4.3 us | 7.0 / 5.6 us | 3.7 / 3.1 us | wakeup |
+| bias_settling_ramp, vbe_settling_ramp | ≤ 20 us | 0 us | 0 us | 0 us | powerup (settled before the ramp ends) |
+| standby_current | ≤ 100 nA | | | 23.8 nA | standby |
+| integrator_offset, 30 mismatch samples | ±0.5 mV | −0.263 mV worst | | | offset |
+| integrator1_phase_margin | ≥ 60° | 88.0° | 86.0° | 88.3° | int1_loop |
+| integrator1_cm_phase_margin | ≥ 45° | 75.3° | 75.4° | 75.5° | int1_loop |
+| integrator2_phase_margin | ≥ 60° | 83.7° | 83.8° | 83.8° | int2_loop |
+| integrator2_cm_phase_margin | ≥ 45° | 84.3° | 84.4° | 84.4° | int2_loop |
+| conversion_noise (stretch, estimate from .noise) | ≤ 0.03 C | 0.18 C | 0.13 C | 0.29 C | noise |
+| logic_reset | 0 unknown outputs | 0 | | | reset (Icarus) |
+| logic_setup_slack, logic_hold_slack, logic_route | ≥ 0 ns, ≥ 0 ns, 0 | 1499.0 ns, 0.18 ns, 0 | | | flow (OpenROAD, slow and fast cell corners) |
+
+The converted X agrees with the core's operating point within 0.008 at every corner, with n and k_lo as the operating point predicts. The noise estimate misses its stretch row by a factor of 4 to 10, because the OTA's thermal noise, not kT/C alone, sets what auto-zero freezes on the 5.4 pF summing nodes. The rows of the real-number model and the logic's self-checking bench are not built yet and stand in `signoff/pending`, with the layout of integrator 1, the datasheet and two planted faults.
+
+One conversion takes 21 to 22 CPU-minutes of ngspice on one thread, against the plan's 10 minutes.
 
 ## Getting started
 
