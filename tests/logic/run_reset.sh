@@ -31,3 +31,9 @@ tail -n 1 "$build/reset_tb.times" | awk '{
   for (i = 1; i <= 2; i++) { split($i, part, /[ms]/); total += part[1] * 60 + part[2] }
   printf "cpu_s = %.3f\n", total
 }'
+
+# Fail on a broken sequence: EN high for other than 147 periods, or CLKA moving while EN is low
+if ! grep -q "^failures = 0$" "$build/reset_tb.log"; then
+  echo "the conversion sequence checks failed" >&2
+  exit 1
+fi

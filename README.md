@@ -19,7 +19,7 @@ EN-|  bias  |----->|  core  |----->| dachalf  |---->| integrator1 |----->| integ
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) and was made on 2026-12-19 by the local run named beside it. The convert figures come from `python3 -m ardenz.convert_bench --corner CORNER`, which writes the same decks as the sign-off run. The other benches were run with `signoff sim signoff/ardenz.toml BENCH --corner CORNER`. CI's `signoff run` repeats all of them, and its report is `build/signoff/ardenz/report.json`.
+Every figure below comes from the schematic (no block is drawn yet) and was made on 2026-12-19 by the local run named beside it. The convert figures come from `python3 -m ardenz.convert_bench --corner CORNER`, which writes the same decks as the sign-off run. The other analog benches were run with `signoff sim signoff/ardenz.toml BENCH --corner CORNER`, and the reset test and the flow with `tests/logic/run_reset.sh` and `flow/run.sh`. CI's `signoff run` repeats all of them, and its report is `build/signoff/ardenz/report.json`.
 
 | row | limit | typical | slow | fast | run |
 |---|---|---|---|---|---|
