@@ -15,7 +15,7 @@ CPU-seconds. The device evaluations of the sg13_lv buffers dominate what is
 left. With every block in place, one conversion takes 21 to 22 CPU-minutes at
 each corner, over the 10-minute budget of the plan, because each period needs
 about 500 time points through its phase edges and each point costs about
-3 ms of PSP evaluations. This is listed as open.
+3 ms of PSP evaluations. CI still ends in about 23 minutes on 8 cores, because the three corners run side by side. This is listed as open.
 
 No operating point with the macro powered down
 ----------------------------------------------

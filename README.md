@@ -40,7 +40,7 @@ Every figure below comes from the schematic (no block is drawn yet) and was made
 
 The converted X agrees with the core's operating point within 0.008 at every corner, with n and k_lo as the operating point predicts. The noise estimate misses its stretch row by a factor of 4 to 10, because the OTA's thermal noise, not kT/C alone, sets what auto-zero freezes on the 5.4 pF summing nodes. The rows of the real-number model and the logic's self-checking bench are not built yet and stand in `signoff/pending`, with the layout of integrator 1, the datasheet and two planted faults.
 
-One conversion takes 21 to 22 CPU-minutes of ngspice on one thread, against the plan's 10 minutes.
+One conversion takes 21 to 22 CPU-minutes of ngspice on one thread, against the plan's 10 minutes. A whole run of `.ci/run` on a fresh clone on 2026-12-19 gave the same figures (x_accuracy_typical −0.00725, worst x_accuracy −0.00784) and ended with `SIGNOFF OPEN`, with every failing item on the pending list. It took 23 minutes on 8 cores, with the three corners of the conversion running side by side.
 
 ## Getting started
 
