@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from .decisions import COARSE_STEPS, FINE_CYCLES
+from .decisions import FINE_CYCLES
 
 # Weight that makes VBEL + ALPHA * dVbe flat from -40 to 125 C on the core's
 # typical operating points (VBEL 0.7490 and 0.5426 V, dVbe 32.80 and 57.66 mV)

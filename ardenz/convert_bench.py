@@ -7,14 +7,13 @@ and SIGNOFF_DIR, or by hand with --corner for a run outside sign-off.
 import argparse
 import math
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
 
 from . import backend, corners
 from .decisions import Record, RecordError
-from .spice import ROOT, SimulationError, run, values
+from .spice import ROOT, SimulationError, command, run, values
 
 CONTROL_LIBRARY = ROOT / "build/rtl/ardenz_cosim.so"
 PERIOD = 5e-6
@@ -50,10 +49,12 @@ echo "op_vbeh = $&v(vbeh)"
 
 def macro_deck(header, netlist, title, start, control, release, options="", nodeset=""):
     """The macro and the control logic, with the bench clock running."""
+    if not CONTROL_LIBRARY.is_file():
+        raise SimulationError(f"{CONTROL_LIBRARY} is not built (make rtl)")
     logic_nodes = " ".join(f"d_{name.lower()}" for name in LOGIC_TO_MACRO)
     logic_outputs = " ".join(f"l_{name.lower()}" for name in LOGIC_TO_MACRO)
     buffers = "\n".join(f"xb_{name.lower()} {name} l_{name.lower()} vddd 0 sg13g2_buf_1" for name in LOGIC_TO_MACRO)
-    start_pulse = f"pwl(0 0 4u 0 4.004u {{vdd_logic}} 12u {{vdd_logic}} 12.004u 0)" if start else "0"
+    start_pulse = "pwl(0 0 4u 0 4.004u {vdd_logic} 12u {vdd_logic} 12.004u 0)" if start else "0"
     return f"""* {title}
 {includes(header, netlist)}
 .option method=gear {options}
@@ -207,9 +208,6 @@ def main(argv=None):
         folder = Path(os.environ["SIGNOFF_DIR"])
         header = Path(os.environ["SIGNOFF_HEADER"])
         netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    if not CONTROL_LIBRARY.is_file():
-        raise SimulationError(f"{CONTROL_LIBRARY} is not built (make rtl)")
-
     print("convert: core operating point", flush=True)
     log, cpu_op = run(op_deck(header, netlist), folder, "op")
     op = values(log, ["op_vbel", "op_vbeh"])
@@ -242,8 +240,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (SimulationError, RecordError, KeyError, OSError) as error:
-        print(f"convert: {error}", file=sys.stderr)
-        sys.exit(1)
+    command(main, "convert")

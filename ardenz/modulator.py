@@ -1,7 +1,5 @@
 """Behavioural model of the zoom conversion, for known answers."""
 
-import numpy as np
-
 from .decisions import COARSE_STEPS, FINE_DECISIONS, Record
 
 A1 = 0.5

@@ -3,7 +3,10 @@
 import os
 import resource
 import subprocess
+import sys
 from pathlib import Path
+
+from .decisions import RecordError
 
 ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -70,3 +73,12 @@ def values(log, names):
     if missing:
         raise SimulationError(f"deck printed no {', '.join(missing)}")
     return found
+
+
+def command(main, name):
+    """Run a command bench's main; a failed simulation or record exits 1."""
+    try:
+        sys.exit(main())
+    except (SimulationError, RecordError, KeyError, OSError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)

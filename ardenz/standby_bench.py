@@ -1,12 +1,10 @@
 """Standby bench: the macro powered down, the bench clock running."""
 
 import os
-import sys
 from pathlib import Path
 
-from .convert_bench import CONTROL_LIBRARY, macro_deck
-from .decisions import RecordError
-from .spice import SimulationError, run, values
+from .convert_bench import macro_deck
+from .spice import SimulationError, command, run, values
 
 SETTLE = 60e-6
 STOP = 100e-6
@@ -16,9 +14,6 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    if not CONTROL_LIBRARY.is_file():
-        raise SimulationError(f"{CONTROL_LIBRARY} is not built (make rtl)")
-
     # Hold the logic idle and average the analog supply once every node has settled
     control = f"""save EN CLKA i(vdda) i(vddd)
 tran 500n {STOP}
@@ -40,8 +35,4 @@ echo "clka_max = $&clka_max"
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (SimulationError, RecordError, KeyError, OSError) as error:
-        print(f"standby: {error}", file=sys.stderr)
-        sys.exit(1)
+    command(main, "standby")

@@ -25,8 +25,10 @@ here is a bench of ``signoff/ardenz.toml`` unless it says otherwise.
        high. EN falls one period after the last strobe.
      - ``benches/timing.sp``, run by hand at each corner: Q moves 31.8, 42.9
        and 32.3 ns after PH2D falls and 32.5, 39.8 and 33.0 ns before PH1D
-       rises (typical, slow, fast), with at least 23.8 ns between phase edges.
-       The convert bench at typical. A conversion at typical process, 0 C
+       rises (typical, slow, fast). In the macro at typical the gaps are only
+       3.6 to 7.6 ns, because the bench loads the phase lines more heavily
+       than the macro does, so the 20 ns rule is listed as open. The convert
+       bench at every corner. A conversion at typical process, 0 C
        is listed in ``signoff/pending`` until it has run to its end.
    * - R2
      - A SAR step that resets in its first period and integrates in its
