@@ -105,3 +105,21 @@ With the SR latch fed straight from the StrongARM outputs, the latch's state
 loaded the two sides unequally and biased the next decision by about 10 mV.
 An inverter on each side now buffers the StrongARM outputs, and the latch is
 built from NOR gates.
+
+A bias that never starts passed the settling rows
+-------------------------------------------------
+
+The wakeup and powerup benches took the final value from the last point of the
+run and timed the last excursion from it. A bias that never started sat at
+zero from the beginning and read as settled at once. Both benches now report
+the whole window as the settling time when the unit current ends below 0.2 uA
+or VBEL below 0.3 V. The planted fault ``bias_startup_gate`` (the start-up kick
+gated by VSS) is caught through the bias settling row.
+
+Noise bench without an operating point at the slow corner
+---------------------------------------------------------
+
+After VCM moved to a MOS diode, the noise bench's operating point failed at
+the slow corner and the stretch row was not measured. The bench now runs at
+``reltol=1e-4``. Sign-off still notes that the wakeup and noise operating
+points converge only through ngspice's transient fallback.
