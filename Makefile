@@ -1,6 +1,8 @@
 # Ardenz build and checks
 
-PYTHON ?= python3
+VENV := $(CURDIR)/.venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(VENV)/bin:$(PATH)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
@@ -8,9 +10,17 @@ CONTROL := build/rtl/ardenz_cosim.so
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all cells rtl convert test check signoff logic-reset flow clean
+.PHONY: all cells rtl venv convert test check signoff logic-reset flow clean
 
 all: cells rtl
+
+# Python environment, made on first use
+venv: $(PYTHON)
+
+$(PYTHON): requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	@touch $@
 
 cells: $(NETLISTS) build/cells/all.spice
 
@@ -31,7 +41,23 @@ $(CONTROL): rtl/ardenz_cosim.v rtl/ardenz_control.sv
 	cd $(@D) && ngspice vlnggen ../../rtl/ardenz_cosim.v ../../rtl/ardenz_control.sv > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	@test -s $@ || { cat $(@D)/vlnggen.log; exit 1; }
 
-convert: cells rtl
+# Magic layout of the first integrator, drawn by its script
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT := build/layout/integrator1.gds
+.PHONY: layout layout-picture
+
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/integrator1.tcl
+	@mkdir -p $(@D) && rm -f $@ $(@D)/*.mag
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/integrator1.tcl > magic.log 2>&1 < /dev/null || { cat magic.log; exit 1; }
+	@test -s $@ || { cat $(@D)/magic.log; echo "magic wrote no $@"; exit 1; }
+
+# Picture of the layout for the documents
+layout-picture: $(LAYOUT)
+	$(PYTHON_EXE) layout/plot.py $(LAYOUT) doc/integrator1_layout.png
+
+convert: venv cells rtl
 	$(PYTHON) -m ardenz.convert_bench --corner typical --trim
 
 logic-reset:
@@ -40,10 +66,15 @@ logic-reset:
 flow:
 	flow/run.sh
 
-test:
+# Block benches at crossed corners, outside CI; writes doc/crossed.rst
+.PHONY: crossed
+crossed: venv cells rtl
+	$(PYTHON) -m ardenz.crossed
+
+test: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: cells rtl
+signoff: venv cells rtl layout
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \

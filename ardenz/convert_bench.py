@@ -11,16 +11,23 @@ from pathlib import Path
 
 import numpy as np
 
-from . import backend, corners
+from . import backend, corners, crossed, gaps
 from .decisions import Record, RecordError
 from .spice import ROOT, SimulationError, command, run, values
 
 CONTROL_LIBRARY = ROOT / "build/rtl/ardenz_cosim.so"
 PERIOD = 5e-6
-FIRST_EDGE = 10e-6
-STOP = 755e-6
+FIRST_EDGE = 5e-6
+START = 30e-6
+RAMP = 4e-6
+# Junction gmin of the conversion and of the core's operating point. At the
+# default 1e-12 the transient stopped with "timestep too small" on the core's
+# diodes at phase edges; both decks share it, so X and its reference move together.
+GMIN = 1e-11
+PHASE_LINES = "xdut.ph1 xdut.ph1d xdut.ph2 xdut.ph2d xdut.strobe"
+STOP = START + 149 * PERIOD
 
-LOGIC_TO_MACRO = ["EN", "CLKA", "RST1", "RST2", "CODE4", "CODE3", "CODE2", "CODE1", "CODE0", "GUARD", "FINE"]
+LOGIC_TO_MACRO = ["EN", "CLKA", "RST1", "RST2", "CODE4", "CODE3", "CODE2", "CODE1", "CODE0", "GUARD", "FINE", "PRE"]
 
 
 def includes(header, netlist):
@@ -32,6 +39,7 @@ def op_deck(header, netlist):
     """Bias and core alone at their DC operating point."""
     return f"""* Ardenz core operating point
 {includes(header, netlist)}
+.option gmin={GMIN}
 vdda vdda 0 {{vdd}}
 ven en 0 {{vdd}}
 xbias vdda 0 en vbp vbpc vbn vbnc vcm bias
@@ -47,20 +55,32 @@ echo "op_vbeh = $&v(vbeh)"
 """
 
 
-def macro_deck(header, netlist, title, start, control, release, options="", nodeset=""):
-    """The macro and the control logic, with the bench clock running."""
+def supply_ramp(steps=40):
+    """VDDA from zero in short linear pieces.
+
+    Each corner of the PWL is a breakpoint, which keeps the time step short
+    while the devices pass through their thresholds at low supply.
+    """
+    points = ["0 0"] + [f"{RAMP * k / steps:.4g} {{vdd*{k / steps:.4f}}}" for k in range(1, steps + 1)]
+    return f"pwl({' '.join(points)})"
+
+
+def macro_deck(header, netlist, title, start, control, options=""):
+    """The macro and the control logic from power-down, with the bench clock running."""
     if not CONTROL_LIBRARY.is_file():
         raise SimulationError(f"{CONTROL_LIBRARY} is not built (make rtl)")
     logic_nodes = " ".join(f"d_{name.lower()}" for name in LOGIC_TO_MACRO)
     logic_outputs = " ".join(f"l_{name.lower()}" for name in LOGIC_TO_MACRO)
     buffers = "\n".join(f"xb_{name.lower()} {name} l_{name.lower()} vddd 0 sg13g2_buf_1" for name in LOGIC_TO_MACRO)
-    start_pulse = "pwl(0 0 4u 0 4.004u {vdd_logic} 12u {vdd_logic} 12.004u 0)" if start else "0"
+    high, low = START - PERIOD / 4, START + PERIOD * 3 / 4
+    start_pulse = f"pwl(0 0 {high} 0 {high + 4e-9} {{vdd_logic}} {low} {{vdd_logic}} {low + 4e-9} 0)" if start else "0"
     return f"""* {title}
 {includes(header, netlist)}
 .option method=gear {options}
-{nodeset}
-* supplies
-vdda vdda 0 {{vdd}}
+
+* supplies; the analog one ramps up from zero, so every run starts powered down
+* and needs no operating point, which the core has none of at zero current
+vdda vdda 0 {supply_ramp()}
 vddd vddd 0 {{vdd_logic}}
 
 * bench clock and controls through their source impedance
@@ -88,26 +108,8 @@ afromlogic [{logic_nodes}] [{logic_outputs}] fromlogic
 amonitor [d_dbit d_dtag d_busy] [m_dbit m_dtag m_busy] monitor
 .model monitor dac_bridge(out_low=0 out_high=1 t_rise=1n t_fall=1n)
 
-* Start enabled, because the powered-down macro has no operating point. A
-* switch holds EN high until the logic takes it, so the core never turns on
-* from zero current, where the npn13G2 model stalls. Switches hold each
-* switched-capacitor node at its charge balance and open at the same time.
-vhold hold 0 pwl(0 1 {release} 1 {release + 0.1e-9} 0)
-.model hold sw(vt=0.5 vh=0.1 ron=1 roff=1e15)
-ven_on en_on 0 {{vdd_logic}}
-shold_en en_on EN hold 0 hold
-ehold_cm1 cm1 0 vol='v(xdut.vbn) + (v(xdut.y1p) + v(xdut.y1n)) / 2 - v(xdut.vcm)'
-shold_cm1 cm1 xdut.xint1.cmfb hold 0 hold
-ehold_cm2 cm2 0 vol='v(xdut.vbn) + (v(xdut.y2p) + v(xdut.y2n)) / 2 - v(xdut.vcm)'
-shold_cm2 cm2 xdut.xint2.cmfb hold 0 hold
-ehold_sum sum 0 vol='v(xdut.vcm)'
-shold_sp sum xdut.sump hold 0 hold
-shold_sn sum xdut.sumn hold 0 hold
-shold_s2p sum xdut.xint2.sp hold 0 hold
-shold_s2n sum xdut.xint2.sn hold 0 hold
-
 * macro
-xdut vdda vddd 0 EN CLKA RST1 RST2 CODE4 CODE3 CODE2 CODE1 CODE0 GUARD FINE DOUT ardenz
+xdut vdda vddd 0 EN CLKA RST1 RST2 CODE4 CODE3 CODE2 CODE1 CODE0 GUARD FINE PRE DOUT ardenz
 xbdout dout_b DOUT vddd 0 sg13g2_buf_1
 
 .control
@@ -117,36 +119,10 @@ set num_threads=1
 """
 
 
-def operating_point(header, netlist, folder, start, release):
-    """Node voltages of the macro's starting state, found at a tight tolerance.
-
-    The conversion itself runs at ngspice's default tolerance, where the
-    operating point of the enabled macro often fails to converge; seeding it
-    with these voltages as .nodeset lets it converge at once.
-    """
-    control = "op\nprint all\n"
-    deck = macro_deck(header, netlist, "Ardenz starting state", start, control, release, options="reltol=1e-4")
-    log, cpu = run(deck, folder, "start")
-    voltages = {}
-    for line in log.splitlines():
-        parts = line.split("=")
-        if len(parts) != 2 or "#" in parts[0] or "(" in parts[0]:
-            continue
-        name = parts[0].strip()
-        try:
-            voltages[name] = float(parts[1])
-        except ValueError:
-            continue
-    if not any(name.startswith("xdut.") for name in voltages):
-        raise SimulationError("the starting state printed no node of the macro")
-    lines = [f".nodeset v({name})={value:.6g}" for name, value in sorted(voltages.items())]
-    return "\n".join(lines) + "\n", cpu
-
-
-def conversion_deck(header, netlist, nodeset=""):
-    """One conversion from the start pulse to EN falling."""
-    control = f"""save m_dbit m_dtag m_busy EN i(vdda) xdut.vbel xdut.vbeh
-tran 500n {STOP}
+def conversion_deck(header, netlist):
+    """One conversion from power-down to EN falling."""
+    control = f"""save m_dbit m_dtag m_busy EN i(vdda) xdut.vbel xdut.vbeh {PHASE_LINES}
+tran 500n {STOP} uic
 meas tran t_on when v(m_busy)=0.5 rise=1
 meas tran t_off when v(m_busy)=0.5 fall=1
 meas tran idd avg i(vdda) from=t_on to=t_off
@@ -157,9 +133,11 @@ echo "t_off = $&t_off"
 echo "idd = $&idd"
 echo "vbel_avg = $&vbel_avg"
 echo "vbeh_avg = $&vbeh_avg"
+rusage all
 wrdata record.txt m_dtag m_dbit
+wrdata phases.txt {PHASE_LINES}
 """
-    return macro_deck(header, netlist, "Ardenz one conversion", True, control, FIRST_EDGE + 0.2e-6, nodeset=nodeset)
+    return macro_deck(header, netlist, "Ardenz one conversion", True, control, options=f"gmin={GMIN}")
 
 
 def read_decisions(path):
@@ -199,28 +177,35 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     if args.corner:
-        folder = Path(args.folder) / args.corner
+        folder = Path(args.folder).resolve() / args.corner
         folder.mkdir(parents=True, exist_ok=True)
         header = folder / "header.spice"
-        header.write_text(corners.header(args.corner, temp=args.temp, stdcells=True))
+        if args.corner in crossed.CROSSINGS:
+            header.write_text(crossed.header(args.corner))
+        else:
+            header.write_text(corners.header(args.corner, temp=args.temp, stdcells=True))
         netlist = Path(args.netlist).resolve()
+        settings = crossed.CROSSINGS.get(args.corner) or corners.CORNERS[args.corner]
+        vdd = settings["vdd"]
     else:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header = Path(os.environ["SIGNOFF_HEADER"])
         netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
     print("convert: core operating point", flush=True)
     log, cpu_op = run(op_deck(header, netlist), folder, "op")
     op = values(log, ["op_vbel", "op_vbeh"])
     x_op = op["op_vbel"] / (op["op_vbeh"] - op["op_vbel"])
 
-    print("convert: starting state of the macro", flush=True)
-    nodeset, cpu_start = operating_point(header, netlist, folder, True, FIRST_EDGE + 0.2e-6)
-
     print("convert: one conversion on transistors", flush=True)
-    log, cpu_conversion = run(conversion_deck(header, netlist, nodeset), folder, "conversion")
+    log, cpu_conversion = run(conversion_deck(header, netlist), folder, "conversion")
     sim = values(log, ["t_on", "t_off", "idd", "vbel_avg", "vbeh_avg"])
     record = Record.from_stream(read_decisions(folder / "record.txt"))
     (folder / "decisions.txt").write_text(record.text())
+
+    # Time the phase edges in the middle of the fine cycles
+    window = START + (18 + 64) * PERIOD - PERIOD / 4
+    phase = gaps.measure(folder / "phases.txt", vdd, window, window + PERIOD)
 
     x = backend.ratio(record)
     print(f"x = {x:.5f}")
@@ -233,7 +218,9 @@ def main(argv=None):
     print(f"mu = {float(backend.mu(x)):.6f}")
     print(f"conversion_us = {(sim['t_off'] - sim['t_on']) * 1e6:.3f}")
     print(f"idd_ua = {-sim['idd'] * 1e6:.3f}")
-    print(f"cpu_s = {cpu_op + cpu_start + cpu_conversion:.1f}")
+    print(f"gap_min_ns = {phase.smallest * 1e9:.2f}")
+    print(f"sequence_ns = {phase.sequence * 1e9:.2f}")
+    print(f"cpu_s = {cpu_op + cpu_conversion:.1f}")
     if args.trim:
         print_temperature(args.corner, x, netlist, folder)
     return 0

@@ -16,7 +16,7 @@ def main():
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     # Hold the logic idle and average the analog supply once every node has settled
     control = f"""save EN CLKA i(vdda) i(vddd)
-tran 500n {STOP}
+tran 500n {STOP} uic
 meas tran idd avg i(vdda) from={SETTLE} to={STOP}
 meas tran en_max max v(EN) from={SETTLE} to={STOP}
 meas tran clka_max max v(CLKA) from={SETTLE} to={STOP}
@@ -25,7 +25,7 @@ echo "en_max = $&en_max"
 echo "clka_max = $&clka_max"
 """
     print("standby: macro powered down", flush=True)
-    log, cpu = run(macro_deck(header, netlist, "Ardenz standby", False, control, 1e-9, options="reltol=1e-4"), folder, "standby")
+    log, cpu = run(macro_deck(header, netlist, "Ardenz standby", False, control, options="reltol=1e-4"), folder, "standby")
     sim = values(log, ["idd", "en_max", "clka_max"])
     if sim["en_max"] > 0.1 or sim["clka_max"] > 0.1:
         raise SimulationError("EN or CLKA moved while the macro should be powered down")

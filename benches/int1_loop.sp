@@ -1,29 +1,15 @@
 Integrator 1 loop gain
 .option method=gear reltol=1e-4 rshunt=1e12
 
-* supply and bench bias lines
+* supply and the bias cell, enabled, wired as in the macro
 Vdda vdda 0 {vdd}
-Ibp vbp 0 1u
-Xbp1 nbp vbp vdda vdda sg13_hv_pmos w=4u l=2u
-Xbp2 vbp vbpc nbp vdda sg13_hv_pmos w=4u l=1u
-Vbpc vbp vbpc 0.35
-Ibn vdda vbn 1u
-Xbn1 nbn vbn 0 0 sg13_hv_nmos w=2u l=2u
-Xbn2 vbn vbnc nbn 0 sg13_hv_nmos w=2u l=1u
-Vbnc vbnc vbn 0.35
-Vcm vcmsrc 0 1.2
-Rcm vcmsrc vcm 100k
-Xcbp vbp vdda cap_cmim w=18u l=18u
-Xcbpc vbpc vdda cap_cmim w=18u l=18u
-Xcbn vbn 0 cap_cmim w=18u l=18u
-Xcbnc vbnc 0 cap_cmim w=18u l=18u
-Xccm vcm 0 cap_cmim w=18u l=18u
+Xbias vdda 0 vdda vbp vbpc vbn vbnc vcm bias
 Vbot bot 0 0.66
 Vhi hi 0 {vdd}
 
 * auto-zero state: the cell's own switches are open, and the bench closes the
 * unity-gain loop through a copy of the auto-zero switch, broken at the OTA input
-Xa vdda 0 ia_p ia_n oa_p oa_n 0 0 0 0 vbn vbnc vbp vbpc vcm integrator1
+Xa vdda 0 ia_p ia_n oa_p oa_n 0 0 0 0 vbn vbnc vbp vbpc vcm 0 integrator1
 Xsa_p oa_p hi ra_p 0 sg13_hv_nmos w=0.15u l=0.45u
 Xsa_n oa_n hi ra_n 0 sg13_hv_nmos w=0.15u l=0.45u
 La_p ra_p ia_p 1e9
@@ -36,7 +22,7 @@ Xload_ap oa_p 0 cap_cmim w=8.2u l=8.2u
 Xload_an oa_n 0 cap_cmim w=8.2u l=8.2u
 
 * integration state: Cint1 and its output switch are copied on the bench
-Xb vdda 0 ib_p ib_n ob_p ob_n 0 hi 0 0 vbn vbnc vbp vbpc vcm integrator1
+Xb vdda 0 ib_p ib_n ob_p ob_n 0 hi 0 0 vbn vbnc vbp vbpc vcm 0 integrator1
 Lb_p ob_p ib_p 1e9
 Lb_n ob_n ib_n 1e9
 Cb_p acp ib_p 1
@@ -55,7 +41,7 @@ Xload_bp ob_p 0 cap_cmim w=8.2u l=8.2u
 Xload_bn ob_n 0 cap_cmim w=8.2u l=8.2u
 
 * common-mode loop: equal currents into both outputs, lightest load
-Xc vdda 0 ic_p ic_n oc_p oc_n 0 0 0 0 vbn vbnc vbp vbpc vcm integrator1
+Xc vdda 0 ic_p ic_n oc_p oc_n 0 0 0 0 vbn vbnc vbp vbpc vcm 0 integrator1
 Lc_p oc_p ic_p 1e9
 Lc_n oc_n ic_n 1e9
 Xdac_cp ic_p bot cap_cmim w=60u l=60u
@@ -81,6 +67,7 @@ Vac_n acn 0 dc 0 ac 0.5 180
 set num_threads=1
 op
 echo "vout_cm_v = $&v(oa_p)"
+echo "vcm_v = $&v(vcm)"
 ac dec 20 10 10g
 
 * loop gains

@@ -1,43 +1,31 @@
 Integrator 2 loop gain
 .option method=gear reltol=1e-4 rshunt=1e12
 
-* supply and bench bias lines
+* supply and the bias cell, enabled, wired as in the macro
 Vdda vdda 0 {vdd}
-Ibp vbp 0 1u
-Xbp1 nbp vbp vdda vdda sg13_hv_pmos w=4u l=2u
-Xbp2 vbp vbpc nbp vdda sg13_hv_pmos w=4u l=1u
-Vbpc vbp vbpc 0.35
-Ibn vdda vbn 1u
-Xbn1 nbn vbn 0 0 sg13_hv_nmos w=2u l=2u
-Xbn2 vbn vbnc nbn 0 sg13_hv_nmos w=2u l=1u
-Vbnc vbnc vbn 0.35
-Vcm vcmsrc 0 1.2
-Rcm vcmsrc vcm 100k
-Xcbp vbp vdda cap_cmim w=18u l=18u
-Xcbpc vbpc vdda cap_cmim w=18u l=18u
-Xcbn vbn 0 cap_cmim w=18u l=18u
-Xcbnc vbnc 0 cap_cmim w=18u l=18u
-Xccm vcm 0 cap_cmim w=18u l=18u
+Xbias vdda 0 vdda vbp vbpc vbn vbnc vcm bias
 Vhi hi 0 {vdd}
-Vy1 y1 0 1.2
+
+* integrator 1's output, held at VCM by its CMFB
+Ey1 y1 0 vcm 0 1
 Ry1 y1 y1r 1k
 
 * transfer (PH1) and hold (PH2) states, each beside a copy whose input-pair
 * drains are grounded for AC, which leaves the output impedance with the loop dead
-Xa vdda 0 y1r y1r oa_p oa_n hi 0 0 vbn vbnc vbp vbpc vcm integrator2
-Xak vdda 0 y1r y1r oak_p oak_n hi 0 0 vbn vbnc vbp vbpc vcm integrator2
-Xb vdda 0 y1r y1r ob_p ob_n 0 hi 0 vbn vbnc vbp vbpc vcm integrator2
-Xbk vdda 0 y1r y1r obk_p obk_n 0 hi 0 vbn vbnc vbp vbpc vcm integrator2
+Xa vdda 0 y1r y1r oa_p oa_n hi 0 0 vbn vbnc vbp vbpc vcm 0 integrator2
+Xak vdda 0 y1r y1r oak_p oak_n hi 0 0 vbn vbnc vbp vbpc vcm 0 integrator2
+Xb vdda 0 y1r y1r ob_p ob_n 0 hi 0 vbn vbnc vbp vbpc vcm 0 integrator2
+Xbk vdda 0 y1r y1r obk_p obk_n 0 hi 0 vbn vbnc vbp vbpc vcm 0 integrator2
 Cak_p xak.dp 0 1
 Cak_n xak.dn 0 1
 Cbk_p xbk.dp 0 1
 Cbk_n xbk.dn 0 1
 
 * common-mode loop in the hold state
-Xc vdda 0 y1r y1r oc_p oc_n 0 hi 0 vbn vbnc vbp vbpc vcm integrator2
+Xc vdda 0 y1r y1r oc_p oc_n 0 hi 0 vbn vbnc vbp vbpc vcm 0 integrator2
 
 * open-loop gain: summing nodes driven through large capacitors
-Xg vdda 0 y1r y1r og_p og_n 0 hi 0 vbn vbnc vbp vbpc vcm integrator2
+Xg vdda 0 y1r y1r og_p og_n 0 hi 0 vbn vbnc vbp vbpc vcm 0 integrator2
 Cg_p acp xg.sp 1
 Cg_n acn xg.sn 1
 Vac_p acp 0 dc 0 ac 0.5
@@ -109,6 +97,7 @@ Lg cmfb_g xg.cmfb 1e9
 set num_threads=1
 op
 echo "vout_cm_v = $&v(ob_p)"
+echo "vcm_v = $&v(vcm)"
 ac dec 20 10 10g
 
 * differential loop gain from Z = Z0/(1+T), with Z0 from the dead-loop copy

@@ -1,26 +1,15 @@
 Integrator 1 offset after auto-zero
-.option method=gear reltol=1e-4
+
+* The shunt lets the bias cell's operating point converge in every mismatch
+* sample at the slow corner, where one in 30 failed without it
+.option method=gear reltol=1e-4 rshunt=1e12
 
 .param tper=5u tedge=3n tstep=20n
 .param vbot1=0.66 vbot2=0.67
 
-* supply and bench bias lines
+* supply and the bias cell, enabled, wired as in the macro
 Vdda vdda 0 {vdd}
-Ibp vbp 0 1u
-Xbp1 nbp vbp vdda vdda sg13_hv_pmos w=4u l=2u
-Xbp2 vbp vbpc nbp vdda sg13_hv_pmos w=4u l=1u
-Vbpc vbp vbpc 0.35
-Ibn vdda vbn 1u
-Xbn1 nbn vbn 0 0 sg13_hv_nmos w=2u l=2u
-Xbn2 vbn vbnc nbn 0 sg13_hv_nmos w=2u l=1u
-Vbnc vbnc vbn 0.35
-Vcm vcmsrc 0 1.2
-Rcm vcmsrc vcm 100k
-Xcbp vbp vdda cap_cmim w=18u l=18u
-Xcbpc vbpc vdda cap_cmim w=18u l=18u
-Xcbn vbn 0 cap_cmim w=18u l=18u
-Xcbnc vbnc 0 cap_cmim w=18u l=18u
-Xccm vcm 0 cap_cmim w=18u l=18u
+Xbias vdda 0 vdda vbp vbpc vbn vbnc vcm bias
 
 * phases: periods start with CLKA rising, edges 20 ns apart in the interface order
 Vph1 ph1s 0 pulse({vdd} 0 {tper/2} {tedge} {tedge} {tper/2+3*tstep} {tper})
@@ -43,7 +32,7 @@ Xdacp inp bot cap_cmim w=60u l=60u
 Xdacn inn bot cap_cmim w=60u l=60u
 
 * integrator and its load
-X1 vdda 0 inp inn outp outn ph1 ph2 ph2d rst vbn vbnc vbp vbpc vcm integrator1
+X1 vdda 0 inp inn outp outn ph1 ph2 ph2d rst vbn vbnc vbp vbpc vcm 0 integrator1
 Xloadp outp 0 cap_cmim w=8.2u l=8.2u
 Xloadn outn 0 cap_cmim w=8.2u l=8.2u
 
@@ -56,8 +45,14 @@ Vopinit opinit 0 pwl(0 1 1n 1 2n 0)
 
 .control
 set num_threads=1
-save outp outn inp inn
+save outp outn inp inn vcm
 tran 5n 25u
+
+* bias cell running from the first point
+let vcm_start_v = v(vcm)[0]
+let vcm_end_v = v(vcm)[length(vcm) - 1]
+echo "vcm_start_v = $&vcm_start_v"
+echo "vcm_end_v = $&vcm_end_v"
 
 * drift per integration, from the end of the first period after reset
 let ydiff = v(outp) - v(outn)

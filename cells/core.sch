@@ -96,19 +96,22 @@ C {lab_pin.sym} 1780 -300 0 0 {name=l54 lab=VBPC}
 C {lab_pin.sym} 1820 -270 0 0 {name=l55 lab=VDUM}
 C {lab_pin.sym} 1820 -300 0 0 {name=l56 lab=VDDA}
 T {unit cascode} 1860 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=QL model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=QL model=npn13G2 spiceprefix=X Nx=1 selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
 C {lab_pin.sym} 20 -30 0 0 {name=l57 lab=VBEL}
 C {lab_pin.sym} -20 0 0 0 {name=l58 lab=VBEL}
 C {lab_pin.sym} 20 30 0 0 {name=l59 lab=VSS}
 C {lab_pin.sym} 20 0 0 0 {name=l60 lab=VSS}
 T {Nx=1 at I} 60 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 600 0 0 0 {name=QH model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 600 0 0 0 {name=QH model=npn13G2 spiceprefix=X Nx=1 selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
 C {lab_pin.sym} 620 -30 0 0 {name=l61 lab=VBEH}
 C {lab_pin.sym} 580 0 0 0 {name=l62 lab=VBEH}
 C {lab_pin.sym} 620 30 0 0 {name=l63 lab=VSS}
 C {lab_pin.sym} 620 0 0 0 {name=l64 lab=VSS}
 T {Nx=1 at 5 I} 660 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1800 0 0 0 {name=QD model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1800 0 0 0 {name=QD model=npn13G2 spiceprefix=X Nx=1 selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
 C {lab_pin.sym} 1820 -30 0 0 {name=l65 lab=VDUM}
 C {lab_pin.sym} 1780 0 0 0 {name=l66 lab=VDUM}
 C {lab_pin.sym} 1820 30 0 0 {name=l67 lab=VSS}
@@ -154,3 +157,7 @@ C {lab_pin.sym} 3120 70 0 0 {name=l85 lab=VDUM}
 C {lab_pin.sym} 3080 100 0 0 {name=l86 lab=ENB}
 C {lab_pin.sym} 3120 130 0 0 {name=l87 lab=VSS}
 C {lab_pin.sym} 3120 100 0 0 {name=l88 lab=VSS}
+T {Self-heating is off (selft=0) on QL, QH and QD. With it on, ngspice's VBIC
+thermal limiting met NaN at the DAC's switching edges and stopped the conversion.
+The three diodes sit side by side and share their heat, which the per-device
+thermal node of the model does not show.} 0 200 0 0 0.2 0.2 {}

@@ -189,3 +189,34 @@ C {lab_pin.sym} 3520 -30 0 0 {name=l105 lab=OUTN}
 C {lab_pin.sym} 3480 0 0 0 {name=l106 lab=RST1}
 C {lab_pin.sym} 3520 30 0 0 {name=l107 lab=FN}
 C {lab_pin.sym} 3520 0 0 0 {name=l108 lab=VSS}
+C {ipin.sym} -400 40 0 0 {name=p16 lab=PRE}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4300 0 0 0 {name=SPOP w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {precharge, holds the output on VCM while idle} 4360 -10 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4320 -30 0 0 {name=l109 lab=OUTP}
+C {lab_pin.sym} 4280 0 0 0 {name=l110 lab=PRE}
+C {lab_pin.sym} 4320 30 0 0 {name=l111 lab=VCM}
+C {lab_pin.sym} 4320 0 0 0 {name=l112 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4300 250 0 0 {name=SPON w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {precharge, holds the output on VCM while idle} 4360 240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4320 220 0 0 {name=l113 lab=OUTN}
+C {lab_pin.sym} 4280 250 0 0 {name=l114 lab=PRE}
+C {lab_pin.sym} 4320 280 0 0 {name=l115 lab=VCM}
+C {lab_pin.sym} 4320 250 0 0 {name=l116 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4300 500 0 0 {name=SPC w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {precharge, CMFB gate at its balance while idle} 4360 490 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4320 470 0 0 {name=l117 lab=CMFB}
+C {lab_pin.sym} 4280 500 0 0 {name=l118 lab=PRE}
+C {lab_pin.sym} 4320 530 0 0 {name=l119 lab=VBN}
+C {lab_pin.sym} 4320 500 0 0 {name=l120 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4300 750 0 0 {name=SPIP w=0.15u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {precharge, summing node on the output, sized as auto-zero} 4360 740 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4320 720 0 0 {name=l121 lab=OUTP}
+C {lab_pin.sym} 4280 750 0 0 {name=l122 lab=PRE}
+C {lab_pin.sym} 4320 780 0 0 {name=l123 lab=INP}
+C {lab_pin.sym} 4320 750 0 0 {name=l124 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4300 1000 0 0 {name=SPIN w=0.15u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {precharge, summing node on the output, sized as auto-zero} 4360 990 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4320 970 0 0 {name=l125 lab=OUTN}
+C {lab_pin.sym} 4280 1000 0 0 {name=l126 lab=PRE}
+C {lab_pin.sym} 4320 1030 0 0 {name=l127 lab=INN}
+C {lab_pin.sym} 4320 1000 0 0 {name=l128 lab=VSS}

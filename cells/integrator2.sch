@@ -232,3 +232,34 @@ C {lab_pin.sym} 4220 470 0 0 {name=l133 lab=MN}
 C {lab_pin.sym} 4180 500 0 0 {name=l134 lab=PH1}
 C {lab_pin.sym} 4220 530 0 0 {name=l135 lab=SN}
 C {lab_pin.sym} 4220 500 0 0 {name=l136 lab=VSS}
+C {ipin.sym} -400 0 0 0 {name=p15 lab=PRE}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4300 0 0 0 {name=SPOP w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {precharge, holds the output on VCM while idle} 4360 -10 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4320 -30 0 0 {name=l137 lab=OUTP}
+C {lab_pin.sym} 4280 0 0 0 {name=l138 lab=PRE}
+C {lab_pin.sym} 4320 30 0 0 {name=l139 lab=VCM}
+C {lab_pin.sym} 4320 0 0 0 {name=l140 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4300 250 0 0 {name=SPON w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {precharge, holds the output on VCM while idle} 4360 240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4320 220 0 0 {name=l141 lab=OUTN}
+C {lab_pin.sym} 4280 250 0 0 {name=l142 lab=PRE}
+C {lab_pin.sym} 4320 280 0 0 {name=l143 lab=VCM}
+C {lab_pin.sym} 4320 250 0 0 {name=l144 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4300 500 0 0 {name=SPC w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {precharge, CMFB gate at its balance while idle} 4360 490 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4320 470 0 0 {name=l145 lab=CMFB}
+C {lab_pin.sym} 4280 500 0 0 {name=l146 lab=PRE}
+C {lab_pin.sym} 4320 530 0 0 {name=l147 lab=VBN}
+C {lab_pin.sym} 4320 500 0 0 {name=l148 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4300 750 0 0 {name=SPIP w=0.15u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {precharge, summing node on the output, sized as auto-zero} 4360 740 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4320 720 0 0 {name=l149 lab=OUTP}
+C {lab_pin.sym} 4280 750 0 0 {name=l150 lab=PRE}
+C {lab_pin.sym} 4320 780 0 0 {name=l151 lab=SP}
+C {lab_pin.sym} 4320 750 0 0 {name=l152 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4300 1000 0 0 {name=SPIN w=0.15u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {precharge, summing node on the output, sized as auto-zero} 4360 990 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4320 970 0 0 {name=l153 lab=OUTN}
+C {lab_pin.sym} 4280 1000 0 0 {name=l154 lab=PRE}
+C {lab_pin.sym} 4320 1030 0 0 {name=l155 lab=SN}
+C {lab_pin.sym} 4320 1000 0 0 {name=l156 lab=VSS}

@@ -124,3 +124,107 @@ here is a bench of ``signoff/ardenz.toml`` unless it says otherwise.
        port.
      - convert at typical; y1 at PH2D falling against its settled value in a
        62 us run of the conversion deck, by hand.
+
+Review of the first landing
+---------------------------
+
+The first landing was read again as a design review, from its netlists,
+benches and one whole CI run. These rows carry its cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The convert deck started the macro enabled and held EN, both CMFB
+       nodes and the summing nodes through bench switches. In use every
+       conversion starts from power-down, and through the wake-up wait
+       (CLKA low, PH2 high) each CMFB node floats, so a common mode far from
+       balance at the first strobe could cost the MSB.
+     - serious
+     - Both integrators carry precharge switches (SPOP, SPON, SPC, SPIP,
+       SPIN) driven by a new port PRE. The logic holds PRE high whenever the
+       analog clock is off, so in power-down every output, CMFB gate and
+       summing node sits on VCM or VBN (both at VSS then), and through the
+       wake-up wait each CMFB capacitor charges to VCM − VBN, its balance.
+       PRE falls half a period before the first strobe. The convert deck
+       ramps VDDA from zero, holds the macro powered down for 26 us with the
+       bench clock running and places no element inside the macro. The core's
+       diodes run without self-heating and the deck at a gmin of 1e-11 S,
+       because the transient stopped on them otherwise.
+     - convert at every corner (x_error −0.00662, −0.00638 and −0.00760 at typical, slow and fast with the extracted integrator 1, in ``signoff sim signoff/ardenz.toml convert`` run by hand); standby at the fast corner.
+   * - V2
+     - The noise bench scaled the summing-node voltage noise by 5.4 pF, so
+       switch noise that moves both plates together set the figure and the
+       core's noise was missing.
+     - serious
+     - The bench estimates the charge frozen on the summing nodes at the end
+       of Φ1 (the whole node) and of Φ2 (Cint1), with the DAC code set to the
+       nearest integer of X, so the core and bias lines enter with their
+       weights. It prints the figure integrated to 1 GHz and to 10 GHz, and
+       the kT/C of a kit rhigh resistor and of a fully-on switch.
+     - noise at every corner: 0.0262, 0.0173 and 0.0420 C (typical, slow,
+       fast); the 1 GHz and 10 GHz limits differ by at most 0.23%; the
+       resistor and switch read 0.998 and 1.004 of kT/C.
+   * - V3
+     - The phase gaps were set by the wiring load: 7.6, 3.6 and 6.4 ns at the
+       end of Φ2 in the macro at typical.
+     - serious
+     - Not fixed. A self-timed generator with 36 to 44 ns gaps was built, but the
+       conversion transient stopped at its phase edges at every corner, so it
+       was not landed (``doc/failures.rst``). Listed as open.
+     - convert prints ``gap_min_ns`` and ``sequence_ns`` for one fine period
+       at every corner, held by the project rows phase_gap (at least 20 ns)
+       and phase_sequence (at most 300 ns). The old generator gives 3.59 to 4.50 ns in the same runs as V1.
+   * - V4
+     - The trim temperatures had never been converted.
+     - serious
+     - The conversion from power-down runs at typical process, 0 C and
+       100 C.
+     - ``python3 -m ardenz.convert_bench --corner typical --temp 0`` and
+       ``--temp 100``, run by hand with the schematic before the core lost
+       its self-heating: x_error −0.00671 (X 18.067) and −0.00458
+       (X 10.664). ``doc/crossed.rst`` records the runs of the landed
+       circuit.
+   * - V5
+     - One conversion cost 21 to 22 CPU-minutes, twice the plan's 10.
+     - serious
+     - Not fixed. A profile shows about 480 time points a fine period, most
+       of them within 60 ns of each clock edge, at ngspice's XSPICE setting
+       of trtol = 1. Three tries at a looser step control stopped on the
+       npn13G2 model (``doc/failures.rst``). Listed as open.
+     - ``cpu_s`` of convert; the run time that ``.ci/run`` prints.
+   * - V7
+     - int1_loop, int2_loop and offset fed the integrators from ideal 1 uA
+       sources and a 1.2 V VCM at every corner.
+     - minor
+     - All three take their bias lines from the bias cell.
+     - int1_loop 88.1/75.5, 88.0/76.2 and 86.6/75.3 degrees; int2_loop
+       83.7/84.4, 84.5/84.6 and 84.0/84.5 degrees (typical, slow, fast);
+       offset worst of 30 seeds 0.315 mV on the schematic.
+   * - V8
+     - ``make convert`` failed on a fresh clone, because the run folder's
+       header was given relative to the project's root, and the README
+       needed a third set-up command.
+     - serious
+     - The run folder is absolute, and ``make convert`` and ``make check``
+       make the Python environment when it is missing.
+     - ``make convert`` from a fresh clone with an empty HOME, recorded in
+       the README.
+   * - M2
+     - The comparator reached 3.24 mV in 20 seeds against its 3 mV share,
+       and y1 and y2 out of reset had no run.
+     - minor
+     - A 30-seed bench, ``coarse_offset``, holds the comparator to 3 mV and
+       its sum with y1 and y2 out of reset to 5 mV. Neither is met: input
+       pairs of 400 um² brought the comparator to 2.40 mV but were not landed
+       (``doc/failures.rst``), and neither reset stores its OTA's offset.
+       Listed as open.
+     - coarse_offset, 30 seeds at typical: comparator 3.60 mV worst, and
+       with the wider pairs 2.40 mV, y1 6.60 mV, y2 11.55 mV, total
+       10.28 mV.

@@ -123,3 +123,87 @@ After VCM moved to a MOS diode, the noise bench's operating point failed at
 the slow corner and the stretch row was not measured. The bench now runs at
 ``reltol=1e-4``. Sign-off still notes that the wakeup and noise operating
 points converge only through ngspice's transient fallback.
+
+Conversion from power-down without an operating point
+-----------------------------------------------------
+
+The convert deck now starts with the macro powered down, and its operating
+point failed at every corner: with EN low the core diodes sit at zero current
+and the npn13G2 model's temperature limiting received NaN in gmin and source
+stepping and in the transient fallback. The deck now ramps VDDA up from zero
+and runs the transient with ``uic``, so no operating point is needed.
+
+That deck still stopped with "timestep too small" on a core diode, at phase
+edges and in the ramp, and where it stopped moved with every change to the
+circuit. Four fixes were tried in turn:
+
+- A ramp cut into 40 pieces: the fast corner still stopped at 0.43 us.
+- A junction gmin of 1e-11 S: three corners ran through, but with the new
+  phase generator and comparator all three stopped on QD within the first
+  coarse periods, each with NaN in the VBIC self-heating branch.
+- ``selft=0`` on QL, QH and QD: the NaN went, but the slow and fast corners
+  still stopped on QL at 60.0 and 77.6 us.
+- Both together: the slow corner ran past its failing edge; ``itl4=100`` and
+  ``rshunt=1e12`` did not.
+
+The core's diodes now have ``selft=0`` and the conversion and the core's
+operating-point deck run at gmin 1e-11 S. The self-heating had put QH about
+0.03 K above QL, which moved X by about 0.014, and the gmin moves X_op by
+about 0.0004. The conversion and the operating point that it is compared with
+share both.
+
+Self-timed phase generator and the conversion transient
+-------------------------------------------------------
+
+The phase gaps in the macro were 3.6 to 7.6 ns, set by how fast each gate
+drove its line. A phase generator was built in which every edge starts from
+the line before it, sensed after its driver, through a long-channel delay
+stage with a small capacitor. Its gaps were 36 to 44 ns at every locked
+corner in the macro and its longest sequence 148 to 169 ns. With it the
+conversion stopped with "timestep too small" on the core's diodes at the
+phase edges, at every corner (55.1 to 265 us into the run), with and without
+the fixes for the core listed above. Output drivers with 2 um channels, which
+slowed its 0.2 to 1.7 ns edges, carried the fast corner past its failing edge,
+but the typical corner at 0 C then stopped in the supply ramp. The old
+generator is kept, and the 20 ns gap row stays open.
+
+Comparator offset and the coarse-decision budget
+------------------------------------------------
+
+A 30-seed bench of the comparator found 3.60 mV worst at typical against its
+3 mV share. Its input pairs (σ 0.86 mV) and latch NMOS (σ 0.71 mV) dominate.
+Input pairs of 400 um² and latch NMOS of 32 um² gave 2.40 mV worst, with a
+delay of 10.2 to 12.0 ns. The wider pairs load y1 and y2 with 0.47 pF, and
+the conversion with that comparator stopped in the supply ramp at typical.
+Where such a stop falls moves with small changes to the circuit (the old
+comparator with self-heating on stopped there too), but only the 200 um²
+comparator has run a whole conversion at all three corners with the drawn
+integrator, so it is kept and the row stays open. The sum with what y1
+and y2 carry out of reset is 10.3 mV worst against 5 mV in either case,
+because neither integrator's reset stores its OTA's offset.
+
+Looser time-step control
+------------------------
+
+A profile of the first 175 us of a conversion at typical (power-down,
+wake-up, the coarse steps and 11 fine periods) gave 13,517 accepted and 5,056
+rejected time points and 69,028 Newton iterations. Device loading took 82% of
+the analysis time. A fine period needs about 480 time points, about 200 of
+them in the 60 ns after each clock edge and about 25 in the rest of the
+period. Raising ``trtol`` to 20 or 50 changed nothing, because ngspice lowers
+trtol to 1 for every circuit with XSPICE devices (its log says "Reducing trtol
+to 1 for xspice 'A' devices"). The control variable ``xtrtol`` overrides that,
+and every try stopped on the npn13G2 when EN rose or in the first SAR step:
+``xtrtol=7`` at 30.3 us, ``xtrtol=3`` at 67.6 us and ``xtrtol=2`` at the fast
+corner at 30.3 us, and ``xtrtol=7`` again at 30.3 us once the core ran without
+self-heating. The conversion keeps the XSPICE setting, and its CPU time stays
+over the plan's 10 minutes.
+
+Operating points of the noise, offset and coarse-offset benches
+---------------------------------------------------------------
+
+Fed from the bias cell, the noise bench's operating point failed at the slow
+corner and one of 30 offset samples at the slow corner failed its operating
+point. These benches run with ``rshunt=1e12``, a 1 TOhm shunt on every node,
+which gives the CMFB and switch nodes that the operating point reaches only
+through capacitors a DC path. Its noise current is below 1e-16 A/√Hz.

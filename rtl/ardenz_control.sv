@@ -12,6 +12,7 @@ module ardenz_control (
   output logic [4:0] code,
   output logic       guard,
   output logic       fine,
+  output logic       pre,
   output logic       dbit,
   output logic       dtag,
   output logic       busy
@@ -149,6 +150,9 @@ module ardenz_control (
 
   // Analog clock runs only between the wake-up wait and the last period
   assign clka = clk & clock_on;
+
+  // Hold the integrators in precharge whenever the analog clock is off
+  assign pre = ~clock_on;
   assign busy = state != Idle;
 
 endmodule

@@ -2,10 +2,10 @@
 
 module ardenz_cosim (
   input  wire [3:0]  in,
-  output wire [13:0] out
+  output wire [14:0] out
 );
 
-  wire       en, clka, rst1, rst2, guard, fine, dbit, dtag, busy;
+  wire       en, clka, rst1, rst2, guard, fine, pre, dbit, dtag, busy;
   wire [4:0] code;
 
   ardenz_control control (
@@ -20,11 +20,12 @@ module ardenz_cosim (
     .code  (code),
     .guard (guard),
     .fine  (fine),
+    .pre   (pre),
     .dbit  (dbit),
     .dtag  (dtag),
     .busy  (busy)
   );
 
-  assign out = {en, clka, rst1, rst2, code, guard, fine, dbit, dtag, busy};
+  assign out = {en, clka, rst1, rst2, code, guard, fine, pre, dbit, dtag, busy};
 
 endmodule

@@ -1,6 +1,6 @@
 * Ardenz analog macro
 
-.subckt ardenz VDDA VDDD VSS EN CLKA RST1 RST2 CODE4 CODE3 CODE2 CODE1 CODE0 GUARD FINE DOUT
+.subckt ardenz VDDA VDDD VSS EN CLKA RST1 RST2 CODE4 CODE3 CODE2 CODE1 CODE0 GUARD FINE PRE DOUT
 
 * level shifters from the logic
 xlu_en    VDDA VDDD VSS EN    en_h    en_hb    levelup
@@ -14,6 +14,7 @@ xlu_c1    VDDA VDDD VSS CODE1 c1_h    c1_hb    levelup
 xlu_c0    VDDA VDDD VSS CODE0 c0_h    c0_hb    levelup
 xlu_guard VDDA VDDD VSS GUARD guard_h guard_hb levelup
 xlu_fine  VDDA VDDD VSS FINE  fine_h  fine_hb  levelup
+xlu_pre   VDDA VDDD VSS PRE   pre_h   pre_hb   levelup
 
 * phases
 xphases VDDA VSS clk_h PH1 PH1D PH2 PH2D STROBE phases
@@ -42,24 +43,26 @@ xdacn VSS  VBEL VBEH VBEL VDUM VSS SUMN
 + guard_q guard_qb fine_q fine_qb BSD BSDB PH1D PH2D dachalf
 
 * loop filter and quantiser
-xint1 VDDA VSS SUMP SUMN Y1P Y1N PH1 PH2 PH2D rst1_q VBN VBNC VBP VBPC VCM integrator1
-xint2 VDDA VSS Y1P Y1N Y2P Y2N PH1 PH2 rst2_q VBN VBNC VBP VBPC VCM integrator2
+xint1 VDDA VSS SUMP SUMN Y1P Y1N PH1 PH2 PH2D rst1_q VBN VBNC VBP VBPC VCM pre_h integrator1
+xint2 VDDA VSS Y1P Y1N Y2P Y2N PH1 PH2 rst2_q VBN VBNC VBP VBPC VCM pre_h integrator2
 xcmp VDDA VDDD VSS Y1P Y1N Y2P Y2N STROBE PH1 PH2 BSD BSDB DOUT comparator
 
-* wire loads, estimates until the macro is drawn
-cw_sump SUMP VSS 60f
-cw_sumn SUMN VSS 60f
+* wire loads outside the drawn integrator1, estimates until the other blocks are drawn
+* (the extraction of integrator1 carries 17 to 18 fF on its inputs, 19 fF on its outputs
+* and 5 to 7 fF on each phase line, which these no longer count)
+cw_sump SUMP VSS 43f
+cw_sumn SUMN VSS 42f
 cw_vbel VBEL VSS 150f
 cw_vbeh VBEH VSS 100f
 cw_vdum VDUM VSS 150f
-cw_y1p  Y1P  VSS 30f
-cw_y1n  Y1N  VSS 30f
+cw_y1p  Y1P  VSS 11f
+cw_y1n  Y1N  VSS 11f
 cw_y2p  Y2P  VSS 30f
 cw_y2n  Y2N  VSS 30f
-cw_ph1  PH1  VSS 100f
-cw_ph2  PH2  VSS 60f
+cw_ph1  PH1  VSS 95f
+cw_ph2  PH2  VSS 55f
 cw_ph1d PH1D VSS 120f
-cw_ph2d PH2D VSS 120f
+cw_ph2d PH2D VSS 113f
 cw_bsd  BSD  VSS 40f
 cw_bsdb BSDB VSS 40f
 

@@ -6,14 +6,14 @@ module reset_tb;
 
   localparam real Period = 5000.0;
   localparam int ConvertPeriods = 147;
-  localparam int OutputCount = 10;
+  localparam int OutputCount = 11;
 
   logic clk = 1'b0;
   logic rst_n = 1'bx;
   logic start = 1'bx;
   logic dout = 1'bx;
 
-  logic       en, clka, rst1, rst2, guard, fine, dbit, dtag, busy;
+  logic       en, clka, rst1, rst2, guard, fine, pre, dbit, dtag, busy;
   logic [4:0] code;
 
   integer seed = 7;
@@ -41,7 +41,7 @@ module reset_tb;
     forever begin
       unknown_seen |= {$isunknown(en), $isunknown(clka), $isunknown(rst1),
                        $isunknown(rst2), $isunknown(code), $isunknown(guard),
-                       $isunknown(fine), $isunknown(dbit), $isunknown(dtag),
+                       $isunknown(fine), $isunknown(pre), $isunknown(dbit), $isunknown(dtag),
                        $isunknown(busy)};
       #(Period / 8);
     end

@@ -46,12 +46,6 @@ One conversion takes 21 to 22 CPU-minutes of ngspice on one thread, against the 
 
 You need the tools of the `chip` machine image on PATH: ngspice 45 with XSPICE and `vlnggen`, xschem, Verilator 5, Python 3.11, and the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`. The sign-off command `signoff` must also be installed. It is the project's sign-off tool, and only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is on the pending list in `signoff/pending`.
 
-Install the Python packages once:
-
-```
-python3 -m venv .venv && .venv/bin/pip install -r requirements.txt && export PATH=$PWD/.venv/bin:$PATH
-```
-
 Run one conversion at typical (3.3 V, 27 C) and print X, μ and T:
 
 ```
@@ -64,7 +58,15 @@ Run the tests and every sign-off configuration (this is what CI runs):
 make check
 ```
 
-`make convert` netlists the cells, builds the Verilator library of the control logic, and runs `python3 -m ardenz.convert_bench --corner typical --trim` in `build/convert/`. The temperature it prints uses a trim taken from the core's operating point at 0 and 100 C, not from two conversions.
+Both commands make the Python environment in `.venv/` from `requirements.txt` the first time, so on a fresh clone they are the whole set-up. `make convert` netlists the cells, builds the Verilator library of the control logic, and runs `python3 -m ardenz.convert_bench --corner typical --trim` in `build/convert/`. The temperature it prints uses a trim taken from the core's operating point at 0 and 100 C, not from two conversions.
+
+Other targets:
+
+| target | what it does |
+|---|---|
+| `make layout` | draws integrator 1 with `layout/integrator1.tcl` in Magic and writes `build/layout/integrator1.gds` |
+| `make layout-picture` | renders `doc/integrator1_layout.png` from that GDS with KLayout |
+| `make crossed` | runs each block's shortest bench at the crossed corners and rewrites `doc/crossed.rst` (about 17 CPU-minutes, outside CI) |
 
 ## Repository
 
@@ -76,12 +78,15 @@ make check
 | `benches/` | plain ngspice decks, one a bench |
 | `ardenz/` | the back end (decimation, μ, trim), the modulator model and the command benches |
 | `tests/` | pytest tests, with test inputs in `tests/cases/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review table and the design failures |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `layout/` | the Magic Tcl script of integrator 1 and its picture script |
+| `doc/` | the design review table, the design failures, the crossed corners and the layout picture |
 
 ## Conversion
 
 One conversion takes 147 periods of the 200 kHz clock. The logic raises EN and holds CLKA low for five periods while the bias and core settle under a static DAC load. Each SAR step and the guard step take two periods, with integrator 1 reset in Φ1 and integrating once in Φ2 of both periods. The decision strobed at the end of the first period is read on the falling clock edge of the second. Then one reset period applies k_lo, 128 fine cycles run with the two-unit feedback group driven by the comparator through a latch that passes only in Φ1, and a last period reads the final decision.
+
+Between conversions the macro is powered down. EN low clamps the bias and core, and PRE, which the logic holds high whenever CLKA is held low, closes the precharge switches of both integrators. In power-down every output, summing node and CMFB gate then sits on VCM or VBN, both clamped to VSS. Through the wake-up wait the bias lines come up, and each CMFB sense capacitor charges to VCM − VBN, its balance, so the integrators start the first SAR step at their common mode. PRE falls half a period before the first rising edge of CLKA.
 
 The logic reads 135 decisions: five SAR decisions (MSB first), the guard decision and 129 fine decisions d0 to d128, where d0 is strobed at the end of the reset period. The back end computes
 
@@ -99,22 +104,24 @@ with k_lo = n when the guard decision is 1 and n − 1 when it is 0. The reset p
 | CODE4 to CODE0 | VDDD | in | DAC code k |
 | GUARD | VDDD | in | adds the half-unit guard capacitor |
 | FINE | VDDD | in | enables the feedback group |
+| PRE | VDDD | in | precharges both integrators (outputs and summing nodes on VCM, CMFB gates on VBN); high whenever CLKA is held low |
 | DOUT | VDDD | out | the comparator's decision, held until the next strobe |
 | VDDA, VDDD, VSS | | | analog supply, logic supply, common ground |
 
 ## Sign-off
 
-`signoff/ardenz.toml` (kind models) holds every row of `signoff/ardenz.limits.toml`, a copy of the locked limits. The leaf cells are its cells, and the benches include `spice/ardenz.spice` where they need the whole macro. `signoff/pending` lists every row that is not met yet and every part of the specification that is not built yet, and CI prints it.
+`signoff/ardenz.toml` (kind models) holds every row of `signoff/ardenz.limits.toml`, a copy of the locked limits, and the project's own rows for the phase gaps and the coarse-decision offset. The leaf cells are its cells, and the benches include `spice/ardenz.spice` where they need the whole macro. Integrator 1 has its layout key there, so every bench that holds it simulates the extracted layout. `signoff/integrator1.toml` (kind analog) holds the drawn integrator 1 to zero DRC errors and an LVS match, and runs the offset row on its extraction. `signoff/pending` lists every row that is not met yet and every part of the specification that is not built yet, and CI prints it.
 
 The benches are:
 
 | bench | what it runs |
 |---|---|
-| convert | the whole macro and the control logic (Verilator through d_cosim, outputs through kit buffers) for one conversion, then the back end |
+| convert | the whole macro and the control logic (Verilator through d_cosim, outputs through kit buffers) from power-down through one conversion, then the back end and the phase gaps of one fine period |
 | wakeup, powerup | bias and core with their static DAC load, from EN and from the end of a 100 us supply ramp |
 | standby | the whole macro powered down with the bench clock running |
-| offset | integrator 1 with its DAC load and zero input, 30 mismatch samples |
-| int1_loop, int2_loop | loop gain of each integrator in both phases and of each CMFB loop |
-| noise | .noise of the sampling network and OTA in Φ1, scaled to one conversion (an estimate) |
+| offset | integrator 1 with its DAC load and the bias cell, zero input, 30 mismatch samples |
+| int1_loop, int2_loop | loop gain of each integrator in both phases and of each CMFB loop, biased by the bias cell |
+| noise | charge frozen on the summing nodes at the end of Φ1 and Φ2, from .noise with the core and bias lines, scaled to one conversion (an estimate) |
+| coarse_offset | the comparator's input offset and what y1 and y2 carry out of reset, 30 mismatch samples |
 
-Benches outside sign-off, run by hand: `benches/coreload.sp` (VBEL at the sampling instant after 16 units and the Vbe unit join), `benches/timing.sp` (control latches against PH2D and PH1D) and `benches/comparator.sp` (delay, decision and offset).
+Benches outside sign-off, run by hand: `benches/coreload.sp` (VBEL at the sampling instant after 16 units and the Vbe unit join), `benches/timing.sp` (phase edges and control latches) and `benches/comparator.sp` (delay, decision and offset). `make crossed` runs the short benches at corners that cross process, supply and temperature, and `doc/crossed.rst` records what they gave.
