@@ -55,17 +55,17 @@ echo "op_vbeh = $&v(vbeh)"
 """
 
 
-def supply_ramp(steps=40):
+def supply_ramp(steps=40, ramp=RAMP):
     """VDDA from zero in short linear pieces.
 
     Each corner of the PWL is a breakpoint, which keeps the time step short
     while the devices pass through their thresholds at low supply.
     """
-    points = ["0 0"] + [f"{RAMP * k / steps:.4g} {{vdd*{k / steps:.4f}}}" for k in range(1, steps + 1)]
+    points = ["0 0"] + [f"{ramp * k / steps:.4g} {{vdd*{k / steps:.4f}}}" for k in range(1, steps + 1)]
     return f"pwl({' '.join(points)})"
 
 
-def macro_deck(header, netlist, title, start, control, options=""):
+def macro_deck(header, netlist, title, start, control, options="", ramp=RAMP):
     """The macro and the control logic from power-down, with the bench clock running."""
     if not CONTROL_LIBRARY.is_file():
         raise SimulationError(f"{CONTROL_LIBRARY} is not built (make rtl)")
@@ -80,7 +80,7 @@ def macro_deck(header, netlist, title, start, control, options=""):
 
 * supplies; the analog one ramps up from zero, so every run starts powered down
 * and needs no operating point, which the core has none of at zero current
-vdda vdda 0 {supply_ramp()}
+vdda vdda 0 {supply_ramp(ramp=ramp)}
 vddd vddd 0 {{vdd_logic}}
 
 * bench clock and controls through their source impedance
@@ -119,7 +119,7 @@ set num_threads=1
 """
 
 
-def conversion_deck(header, netlist):
+def conversion_deck(header, netlist, ramp=RAMP):
     """One conversion from power-down to EN falling."""
     control = f"""save m_dbit m_dtag m_busy EN i(vdda) xdut.vbel xdut.vbeh {PHASE_LINES}
 tran 500n {STOP} uic
@@ -137,7 +137,7 @@ rusage all
 wrdata record.txt m_dtag m_dbit
 wrdata phases.txt {PHASE_LINES}
 """
-    return macro_deck(header, netlist, "Ardenz one conversion", True, control, options=f"gmin={GMIN}")
+    return macro_deck(header, netlist, "Ardenz one conversion", True, control, options=f"gmin={GMIN}", ramp=ramp)
 
 
 def read_decisions(path):
@@ -172,6 +172,8 @@ def main(argv=None):
     parser.add_argument("--folder", default="build/convert", help="run folder outside sign-off")
     parser.add_argument("--netlist", default="build/cells/all.spice", help="cell netlists outside sign-off")
     parser.add_argument("--temp", type=float, help="temperature outside sign-off, in C (default: the corner's)")
+    parser.add_argument("--ramp", type=float, default=RAMP,
+                        help="length of the VDDA ramp outside sign-off, in s (default: %(default)g)")
     parser.add_argument("--trim", action="store_true",
                         help="also print T, trimmed at 0 and 100 C on the core's operating point")
     args = parser.parse_args(argv)
@@ -198,7 +200,7 @@ def main(argv=None):
     x_op = op["op_vbel"] / (op["op_vbeh"] - op["op_vbel"])
 
     print("convert: one conversion on transistors", flush=True)
-    log, cpu_conversion = run(conversion_deck(header, netlist), folder, "conversion")
+    log, cpu_conversion = run(conversion_deck(header, netlist, args.ramp), folder, "conversion")
     sim = values(log, ["t_on", "t_off", "idd", "vbel_avg", "vbeh_avg"])
     record = Record.from_stream(read_decisions(folder / "record.txt"))
     (folder / "decisions.txt").write_text(record.text())

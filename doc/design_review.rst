@@ -157,7 +157,7 @@ benches and one whole CI run. These rows carry its cases.
        bench clock running and places no element inside the macro. The core's
        diodes run without self-heating and the deck at a gmin of 1e-11 S,
        because the transient stopped on them otherwise.
-     - convert at every corner (x_error −0.00662, −0.00638 and −0.00760 at typical, slow and fast with the extracted integrator 1, in ``signoff sim signoff/ardenz.toml convert`` run by hand); standby at the fast corner.
+     - convert at every corner (x_error −0.00662, −0.00638 and −0.00760 at typical, slow and fast with the extracted integrator 1, in the CI run named in the README); standby at the fast corner.
    * - V2
      - The noise bench scaled the summing-node voltage noise by 5.4 pF, so
        switch noise that moves both plates together set the figure and the
@@ -168,9 +168,9 @@ benches and one whole CI run. These rows carry its cases.
        nearest integer of X, so the core and bias lines enter with their
        weights. It prints the figure integrated to 1 GHz and to 10 GHz, and
        the kT/C of a kit rhigh resistor and of a fully-on switch.
-     - noise at every corner: 0.0262, 0.0173 and 0.0420 C (typical, slow,
-       fast); the 1 GHz and 10 GHz limits differ by at most 0.23%; the
-       resistor and switch read 0.998 and 1.004 of kT/C.
+     - noise at every corner: 0.026, 0.017 and 0.042 C (typical, slow,
+       fast); the 1 GHz and 10 GHz limits differ by at most 0.23% and the
+       resistor and switch read 0.998 and 1.004 of kT/C in runs by hand.
    * - V3
      - The phase gaps were set by the wiring load: 7.6, 3.6 and 6.4 ns at the
        end of Φ2 in the macro at typical.
@@ -180,17 +180,16 @@ benches and one whole CI run. These rows carry its cases.
        was not landed (``doc/failures.rst``). Listed as open.
      - convert prints ``gap_min_ns`` and ``sequence_ns`` for one fine period
        at every corner, held by the project rows phase_gap (at least 20 ns)
-       and phase_sequence (at most 300 ns). The old generator gives 3.59 to 4.50 ns in the same runs as V1.
+       and phase_sequence (at most 300 ns). The old generator gives 3.59 to 4.50 ns in the CI run.
    * - V4
      - The trim temperatures had never been converted.
      - serious
      - The conversion from power-down runs at typical process, 0 C and
        100 C.
-     - ``python3 -m ardenz.convert_bench --corner typical --temp 0`` and
-       ``--temp 100``, run by hand with the schematic before the core lost
-       its self-heating: x_error −0.00671 (X 18.067) and −0.00458
-       (X 10.664). ``doc/crossed.rst`` records the runs of the landed
-       circuit.
+     - Runs by hand in ``doc/conversions.rst``: x_error −0.00684 at 0 C and
+       −0.00467 at 100 C. The 0 C run needed a 3 us VDDA ramp, because with
+       the 4 us ramp of the signed deck ngspice stopped at the start of the
+       fine cycles.
    * - V5
      - One conversion cost 21 to 22 CPU-minutes, twice the plan's 10.
      - serious
@@ -204,9 +203,10 @@ benches and one whole CI run. These rows carry its cases.
        sources and a 1.2 V VCM at every corner.
      - minor
      - All three take their bias lines from the bias cell.
-     - int1_loop 88.1/75.5, 88.0/76.2 and 86.6/75.3 degrees; int2_loop
-       83.7/84.4, 84.5/84.6 and 84.0/84.5 degrees (typical, slow, fast);
-       offset worst of 30 seeds 0.315 mV on the schematic.
+     - int1_loop 87.8/76.3, 87.7/77.0 and 86.3/76.1 degrees on the
+       extracted integrator 1; int2_loop 83.7/84.4, 84.5/84.6 and 84.0/84.5
+       degrees (typical, slow, fast); offset worst of 30 seeds −0.353 mV on
+       the extracted integrator 1.
    * - V8
      - ``make convert`` failed on a fresh clone, because the run folder's
        header was given relative to the project's root, and the README
@@ -214,8 +214,8 @@ benches and one whole CI run. These rows carry its cases.
      - serious
      - The run folder is absolute, and ``make convert`` and ``make check``
        make the Python environment when it is missing.
-     - ``make convert`` from a fresh clone with an empty HOME, recorded in
-       the README.
+     - ``make convert`` from a fresh clone with an empty HOME: X 15.55838,
+       μ 0.347886, T 26.832 C, recorded in the README.
    * - M2
      - The comparator reached 3.24 mV in 20 seeds against its 3 mV share,
        and y1 and y2 out of reset had no run.
@@ -225,6 +225,6 @@ benches and one whole CI run. These rows carry its cases.
        pairs of 400 um² brought the comparator to 2.40 mV but were not landed
        (``doc/failures.rst``), and neither reset stores its OTA's offset.
        Listed as open.
-     - coarse_offset, 30 seeds at typical: comparator 3.60 mV worst, and
-       with the wider pairs 2.40 mV, y1 6.60 mV, y2 11.55 mV, total
-       10.28 mV.
+     - coarse_offset, 30 seeds at typical: comparator 3.35 mV worst and
+       total 11.1 mV in CI. By hand with the wider pairs: comparator
+       2.40 mV, y1 6.60 mV, y2 11.55 mV, total 10.28 mV.

@@ -19,28 +19,35 @@ EN-|  bias  |----->|  core  |----->| dachalf  |---->| integrator1 |----->| integ
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) and was made on 2026-12-19 by the local run named beside it. The convert figures come from `python3 -m ardenz.convert_bench --corner CORNER`, which writes the same decks as the sign-off run. The other analog benches were run with `signoff sim signoff/ardenz.toml BENCH --corner CORNER`, and the reset test and the flow with `tests/logic/run_reset.sh` and `flow/run.sh`. CI's `signoff run` repeats all of them, and its report is `build/signoff/ardenz/report.json`.
+Every figure below was made on 2026-12-20 by one run of `.ci/run` on a fresh clone of commit feebe2b (CI's `signoff run` of both configurations, report in `build/signoff/NAME/report.json`), unless the run column names another. Integrator 1 is simulated from its extracted layout wherever a bench holds it. Every other block is simulated from its schematic, with junction areas and estimated wire loads.
 
-| row | limit | typical | slow | fast | run |
-|---|---|---|---|---|---|
-| x_accuracy_typical, x_accuracy (converted X minus X of the core's operating point) | ±0.02 | −0.0073 (X 15.573) | −0.0062 (X 22.846) | −0.0078 (X 9.489) | convert |
-| converting_current | ≤ 40 uA | 25.8 uA | | | convert |
-| bias_settling_enable (−40 C / 125 C) | ≤ 20 us | 5.8 / 4.4 us | 7.8 / 5.8 us | 4.2 / 3.3 us | wakeup |
-| vbe_settling_enable (−40 C / 125 C) | ≤ 20 us | 5.2 / 4.3 us | 7.0 / 5.6 us | 3.7 / 3.1 us | wakeup |
-| bias_settling_ramp, vbe_settling_ramp | ≤ 20 us | 0 us | 0 us | 0 us | powerup (settled before the ramp ends) |
-| standby_current | ≤ 100 nA | | | 23.8 nA | standby |
-| integrator_offset, 30 mismatch samples | ±0.5 mV | −0.263 mV worst | | | offset |
-| integrator1_phase_margin | ≥ 60° | 88.0° | 86.0° | 88.3° | int1_loop |
-| integrator1_cm_phase_margin | ≥ 45° | 75.3° | 75.4° | 75.5° | int1_loop |
-| integrator2_phase_margin | ≥ 60° | 83.7° | 83.8° | 83.8° | int2_loop |
-| integrator2_cm_phase_margin | ≥ 45° | 84.3° | 84.4° | 84.4° | int2_loop |
-| conversion_noise (stretch, estimate from .noise) | ≤ 0.03 C | 0.18 C | 0.13 C | 0.29 C | noise |
-| logic_reset | 0 unknown outputs | 0 | | | reset (Icarus) |
-| logic_setup_slack, logic_hold_slack, logic_route | ≥ 0 ns, ≥ 0 ns, 0 | 1499.0 ns, 0.18 ns, 0 | | | flow (OpenROAD, slow and fast cell corners) |
+| row | limit | typical | slow | fast | from | run |
+|---|---|---|---|---|---|---|
+| x_accuracy_typical, x_accuracy (converted X minus X of the core's operating point) | ±0.02 | −0.00662 (X 15.559) | −0.00638 (X 22.830) | −0.00760 (X 9.475) | extracted integrator 1 | convert |
+| converting_current | ≤ 40 uA | 25.9 uA | | | extracted integrator 1 | convert |
+| bias_settling_enable (−40 C / 125 C) | ≤ 20 us | 5.8 / 4.4 us | 7.8 / 5.8 us | 4.2 / 3.3 us | schematic | wakeup |
+| vbe_settling_enable (−40 C / 125 C) | ≤ 20 us | 5.1 / 4.3 us | 7.0 / 5.6 us | 3.7 / 3.1 us | schematic | wakeup |
+| bias_settling_ramp, vbe_settling_ramp | ≤ 20 us | 0 us | 0 us | 0 us | schematic | powerup (settled before the ramp ends) |
+| standby_current | ≤ 100 nA | | | 22.9 nA | extracted integrator 1 | standby |
+| integrator_offset, 30 mismatch samples | ±0.5 mV | −0.353 mV worst | | | extracted integrator 1 | offset, in both configurations |
+| integrator1_phase_margin | ≥ 60° | 87.8° | 87.7° | 86.3° | extracted integrator 1 | int1_loop |
+| integrator1_cm_phase_margin | ≥ 45° | 76.3° | 77.0° | 76.1° | extracted integrator 1 | int1_loop |
+| integrator2_phase_margin | ≥ 60° | 83.7° | 84.5° | 84.0° | schematic | int2_loop |
+| integrator2_cm_phase_margin | ≥ 45° | 84.4° | 84.6° | 84.5° | schematic | int2_loop |
+| integrator 1 DRC, LVS, extraction | 0 errors, match | 0, match, 191 fF of wiring | | | layout | `signoff/integrator1.toml` |
+| conversion_noise (stretch, estimate from .noise) | ≤ 0.03 C | 0.026 C | 0.017 C | 0.042 C | extracted integrator 1 | noise |
+| phase_gap (project row) | ≥ 20 ns | 3.59 ns | 4.50 ns | 3.98 ns | extracted integrator 1 | convert, not met |
+| phase_sequence (project row) | ≤ 300 ns | 40.1 ns | 44.9 ns | 45.5 ns | extracted integrator 1 | convert |
+| comparator_offset (project row), 30 mismatch samples | ±3 mV | 3.35 mV worst | | | schematic | coarse_offset, not met |
+| coarse_decision_offset (project row), 30 mismatch samples | ±5 mV | 11.1 mV worst | | | extracted integrator 1 | coarse_offset, not met |
+| logic_reset | 0 unknown outputs | 0 | | | | reset (Icarus) |
+| logic_setup_slack, logic_hold_slack, logic_route | ≥ 0 ns, ≥ 0 ns, 0 | 1499.1 ns, 0.18 ns, 0 | | | | flow (OpenROAD, slow and fast cell corners) |
 
-The converted X agrees with the core's operating point within 0.008 at every corner, with n and k_lo as the operating point predicts. The noise estimate misses its stretch row by a factor of 4 to 10, because the OTA's thermal noise, not kT/C alone, sets what auto-zero freezes on the 5.4 pF summing nodes. The rows of the real-number model and the logic's self-checking bench are not built yet and stand in `signoff/pending`, with the layout of integrator 1, the datasheet and two planted faults.
+Each conversion starts from power-down, with VDDA ramped up from zero. The converted X agrees with the core's operating point within 0.008 at every corner, with n and k_lo as the operating point predicts. The noise estimate is the charge frozen on the summing nodes at both sampling instants, with the core's and the bias lines' noise. It meets its stretch row except at the fast corner, as the plan expects. The phase gaps, the comparator's offset and the coarse-decision budget are not met and stand in `signoff/pending` with their reasons, as do the rows of the real-number model and the logic's self-checking bench, the datasheet and one planted fault.
 
-One conversion takes 21 to 22 CPU-minutes of ngspice on one thread, against the plan's 10 minutes. A whole run of `.ci/run` on a fresh clone on 2026-12-19 gave the same figures (x_accuracy_typical −0.00725, worst x_accuracy −0.00784) and ended with `SIGNOFF OPEN`, with every failing item on the pending list. It took 23 minutes on 8 cores, with the three corners of the conversion running side by side.
+The CI run took 29 min 6 s on 8 cores and ended with `SIGNOFF OPEN` for `signoff/ardenz.toml` (18 of 25 spec items met, every miss on the pending list, both planted faults caught) and `SIGNOFF PASS` for `signoff/integrator1.toml` (its planted layout fault caught by LVS). One conversion took 1374 to 1451 CPU-seconds with the three corners side by side, over the plan's 600.
+
+`make convert` on a fresh clone with an empty HOME (2026-12-20, schematic netlists) printed X = 15.55838, x_error = −0.00710, μ = 0.347886 and T = 26.832 C at typical.
 
 ## Getting started
 
@@ -66,7 +73,7 @@ Other targets:
 |---|---|
 | `make layout` | draws integrator 1 with `layout/integrator1.tcl` in Magic and writes `build/layout/integrator1.gds` |
 | `make layout-picture` | renders `doc/integrator1_layout.png` from that GDS with KLayout |
-| `make crossed` | runs each block's shortest bench at the crossed corners and rewrites `doc/crossed.rst` (about 17 CPU-minutes, outside CI) |
+| `make crossed` | runs each block's shortest bench at the crossed corners and rewrites `doc/crossed.rst` (about 12 CPU-minutes, outside CI) |
 
 ## Repository
 
@@ -124,4 +131,4 @@ The benches are:
 | noise | charge frozen on the summing nodes at the end of Φ1 and Φ2, from .noise with the core and bias lines, scaled to one conversion (an estimate) |
 | coarse_offset | the comparator's input offset and what y1 and y2 carry out of reset, 30 mismatch samples |
 
-Benches outside sign-off, run by hand: `benches/coreload.sp` (VBEL at the sampling instant after 16 units and the Vbe unit join), `benches/timing.sp` (phase edges and control latches) and `benches/comparator.sp` (delay, decision and offset). `make crossed` runs the short benches at corners that cross process, supply and temperature, and `doc/crossed.rst` records what they gave.
+Benches outside sign-off, run by hand: `benches/coreload.sp` (VBEL at the sampling instant after 16 units and the Vbe unit join), `benches/timing.sp` (phase edges and control latches) and `benches/comparator.sp` (delay, decision and offset). `make crossed` runs the short benches at corners that cross process, supply and temperature, and `doc/crossed.rst` records what they gave. `doc/conversions.rst` records whole conversions run by hand at 0 C, 100 C and a crossed corner.
