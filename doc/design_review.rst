@@ -152,7 +152,7 @@ benches and one whole CI run. These rows carry its cases.
        analog clock is off, so in power-down every output, CMFB gate and
        summing node sits on VCM or VBN (both at VSS then), and through the
        wake-up wait each CMFB capacitor charges to VCM − VBN, its balance.
-       PRE falls half a period before the first strobe. The convert deck
+       PRE falls half a period before CLKA first rises. The convert deck
        ramps VDDA from zero, holds the macro powered down for 26 us with the
        bench clock running and places no element inside the macro. The core's
        diodes run without self-heating and the deck at a gmin of 1e-11 S,

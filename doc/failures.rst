@@ -207,3 +207,17 @@ corner and one of 30 offset samples at the slow corner failed its operating
 point. These benches run with ``rshunt=1e12``, a 1 TOhm shunt on every node,
 which gives the CMFB and switch nodes that the operating point reaches only
 through capacitors a DC path. Its noise current is below 1e-16 A/√Hz.
+
+Integrator 1 layout
+-------------------
+
+Three things failed while integrator 1 was drawn. LVS split FP in two,
+because the tab from Cint1's bottom plate started 0.1 um short of the plate's
+edge; the tab now starts inside the plate. KLayout's DRC flagged MIM.e, since
+the TopMetal1 strip that leaves between the Cint1 units ran 0.2 um from the
+MIM where 0.6 um is required; the gap between units grew from 2.2 to 3.0 um
+and the strip is 1.7 um wide. Listing the bias cell in
+``signoff/integrator1.toml`` as a cell with no layout made sign-off judge the
+offset row on the schematic, so the bias cell enters the offset bench as part
+of the bench, from its schematic netlist, and integrator 1 is still simulated
+from its extraction.

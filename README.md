@@ -45,7 +45,7 @@ Every figure below was made on 2026-12-20 by one run of `.ci/run` on a fresh clo
 
 Each conversion starts from power-down, with VDDA ramped up from zero. The converted X agrees with the core's operating point within 0.008 at every corner, with n and k_lo as the operating point predicts. The noise estimate is the charge frozen on the summing nodes at both sampling instants, with the core's and the bias lines' noise. It meets its stretch row except at the fast corner, as the plan expects. The phase gaps, the comparator's offset and the coarse-decision budget are not met and stand in `signoff/pending` with their reasons, as do the rows of the real-number model and the logic's self-checking bench, the datasheet and one planted fault.
 
-The CI run took 29 min 6 s on 8 cores and ended with `SIGNOFF OPEN` for `signoff/ardenz.toml` (18 of 25 spec items met, every miss on the pending list, both planted faults caught) and `SIGNOFF PASS` for `signoff/integrator1.toml` (its planted layout fault caught by LVS). One conversion took 1374 to 1451 CPU-seconds with the three corners side by side, over the plan's 600.
+The CI run took 29 min 6 s on 8 cores and ended with `SIGNOFF OPEN` for `signoff/ardenz.toml` (18 of 25 spec items met, every miss on the pending list, both planted faults caught) and `SIGNOFF PASS` for `signoff/integrator1.toml` (its planted layout fault caught by LVS). One conversion took 1374 to 1451 CPU-seconds with the three corners side by side, over the plan's 600. A second run of `.ci/run` on a fresh clone of commit 764d402, which changed only documents, the pending list and an option of the convert bench outside sign-off, gave the same figures in 24 min 38 s.
 
 `make convert` on a fresh clone with an empty HOME (2026-12-20, schematic netlists) printed X = 15.55838, x_error = −0.00710, μ = 0.347886 and T = 26.832 C at typical.
 
@@ -73,7 +73,7 @@ Other targets:
 |---|---|
 | `make layout` | draws integrator 1 with `layout/integrator1.tcl` in Magic and writes `build/layout/integrator1.gds` |
 | `make layout-picture` | renders `doc/integrator1_layout.png` from that GDS with KLayout |
-| `make crossed` | runs each block's shortest bench at the crossed corners and rewrites `doc/crossed.rst` (about 12 CPU-minutes, outside CI) |
+| `make crossed` | runs each block's shortest bench at the crossed corners and rewrites `doc/crossed.rst` (about 11 CPU-minutes, outside CI) |
 
 ## Repository
 
