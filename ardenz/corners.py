@@ -12,15 +12,22 @@ CORNERS = {
 }
 
 
-def header(corner, temp=None, stdcells=False):
-    """Model libraries and parameters of one corner, as a deck fragment."""
-    c = CORNERS[corner]
+def header(corner, temp=None, stdcells=False, settings=None, seed=1, mismatch=False):
+    """Model libraries and parameters of one corner, as a deck fragment.
+
+    settings gives the corner's sections and conditions where it is not one
+    of CORNERS (a crossed corner); mismatch takes the sections that draw
+    mismatch with the seed.
+    """
+    c = settings or CORNERS[corner]
     models = pdk_root() / "ihp-sg13g2/libs.tech/ngspice/models"
     lines = [f"* {corner}"]
     for lib, section in (("MOSlv", c["mos"]), ("MOShv", c["mos"]), ("RES", c["res"]),
                          ("CAP", c["cap"]), ("HBT", c["hbt"]), ("DIO", c["dio"])):
+        if mismatch and lib != "DIO":
+            section += "_mismatch"
         lines.append(f".lib {models}/corner{lib}.lib {section}")
-    lines += [".option seed=1", f".temp {c['temp'] if temp is None else temp}",
+    lines += [f".option seed={seed}", f".temp {c['temp'] if temp is None else temp}",
               f".param vdd={c['vdd']}", f".param vdd_logic={c['vdd_logic']}"]
     if stdcells:
         lines.append(f".include {pdk_root() / STDCELLS}")

@@ -12,7 +12,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import gaps
+from . import corners, gaps
 from .corners import CORNERS
 from .spice import ROOT, STDCELLS, SimulationError, pdk_root, run
 
@@ -79,16 +79,7 @@ def spice_settings():
 
 def header(name, seed=1, mismatch=False):
     """Model sections and parameters of a locked or crossed corner, as a deck fragment."""
-    values = settings(name)
-    models = pdk_root() / "ihp-sg13g2/libs.tech/ngspice/models"
-    lines = [f"* {name}"]
-    for library in ("MOSlv", "MOShv", "RES", "CAP", "HBT", "DIO"):
-        section = values[library.lower()[:3]]
-        if mismatch and library != "DIO":
-            section += "_mismatch"
-        lines.append(f".lib {models}/corner{library}.lib {section}")
-    lines += [f".option seed={seed}", f".temp {values['temp']}",
-              f".param vdd={values['vdd']}", f".param vdd_logic={values['vdd_logic']}"]
+    lines = corners.header(name, settings=settings(name), seed=seed, mismatch=mismatch).splitlines()
     options, includes = spice_settings()
     if options:
         lines.append(f".option {options}")

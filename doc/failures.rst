@@ -31,7 +31,8 @@ EN high and each CMFB and summing node at its charge balance for the operating
 point, then let go. The enabled macro's operating point still failed to
 converge at the default tolerance, so the convert bench first finds it at
 ``reltol=1e-4`` and passes every node voltage to the conversion as
-``.nodeset``.
+``.nodeset``. That deck has since been replaced by one that starts from power-down
+(below, "Conversion from power-down without an operating point").
 
 npn13G2 turn-on stalls the transient
 ------------------------------------
@@ -46,7 +47,8 @@ still enabled, so the core never turns on from zero current in that deck. The
 wakeup and powerup benches still start the core from power-down, at
 ``reltol=1e-4`` with a 20 ns step cap. The core's outputs also carry
 decoupling now (below), which keeps the npn13G2 devices out of the deep dips
-that the DAC caused.
+that the DAC caused. Later the conversion deck, which needs no operating point, ran the core
+with ``selft=0`` (below).
 
 Vbe unit charge dipping VBEL
 ----------------------------
