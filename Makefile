@@ -82,6 +82,12 @@ signoff: venv cells rtl layout
 	cat signoff/pending
 
 check: test signoff
+	$(MAKE) datasheet
+
+# Datasheet and its plots from the sign-off outputs in build/signoff
+.PHONY: datasheet
+datasheet: venv
+	$(PYTHON) -m ardenz.datasheet
 
 clean:
 	rm -rf build

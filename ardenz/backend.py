@@ -4,9 +4,14 @@ import numpy as np
 
 from .decisions import FINE_CYCLES
 
-# Weight that makes VBEL + ALPHA * dVbe flat from -40 to 125 C on the core's
-# typical operating points (VBEL 0.7490 and 0.5426 V, dVbe 32.80 and 57.66 mV)
-ALPHA = 8.3
+# Weight of dVbe in mu, chosen for the smallest worst error after the two-point
+# trim over the typical, slow and fast core tables from -40 to 125 C: 0.145 C at
+# 9.16, against 0.81 C at 8.3, which only makes VBEL + ALPHA * dVbe flat
+ALPHA = 9.16
+
+# Gain of the one-point trim in C per unit of mu, held for every part. It is
+# trim_gain_c of the model bench at the typical corner with ALPHA (795.71)
+ONE_POINT_GAIN = 795.7
 
 # Weights of the fine decisions d0 to d127: d0 is strobed at the end of the
 # reset period, which integrates the input once without feedback, so the input
@@ -55,5 +60,26 @@ def two_point_trim(mu_low, mu_high, temp_low=0.0, temp_high=100.0):
     return gain, temp_low - gain * mu_low
 
 
+def one_point_trim(mu_point, temp_point=25.0, gain=None):
+    """Offset of T = A * mu + B through one known point, with A held."""
+    gain = ONE_POINT_GAIN if gain is None else gain
+    return gain, temp_point - gain * mu_point
+
+
 def temperature(mu_value, gain, offset):
     return gain * np.asarray(mu_value, dtype=float) + offset
+
+
+def fine_sum(record):
+    """Integer sum of (128 - j) * dj over d0 to d127, as the control logic forms it."""
+    return sum(int(weight) * bit for weight, bit in zip(FINE_WEIGHTS, record.fine[:FINE_CYCLES]))
+
+
+def word_ratio(k_lo, total):
+    """X from the logic's word: k_lo and its fine sum."""
+    k_lo, total = int(k_lo), int(total)
+    if not 0 <= k_lo <= 31:
+        raise ValueError(f"k_lo {k_lo} is outside 0 to 31")
+    if not 0 <= total <= FINE_NORM:
+        raise ValueError(f"fine sum {total} is outside 0 to {FINE_NORM:.0f}")
+    return k_lo + 2.0 * total / FINE_NORM

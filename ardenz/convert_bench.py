@@ -7,11 +7,12 @@ and SIGNOFF_DIR, or by hand with --corner for a run outside sign-off.
 import argparse
 import math
 import os
+import resource
 from pathlib import Path
 
 import numpy as np
 
-from . import backend, corners, crossed, gaps
+from . import backend, corners, crossed, gaps, model
 from .decisions import Record, RecordError
 from .spice import ROOT, SimulationError, command, run, values
 
@@ -35,16 +36,21 @@ def includes(header, netlist):
     return "\n".join(lines) + "\n"
 
 
-def op_deck(header, netlist):
-    """Bias and core alone at their DC operating point."""
-    return f"""* Ardenz core operating point
-{includes(header, netlist)}
+def core_circuit(header, netlist):
+    """Bias and core alone, enabled, with the conversion's gmin."""
+    return f"""{includes(header, netlist)}
 .option gmin={GMIN}
 vdda vdda 0 {{vdd}}
 ven en 0 {{vdd}}
 xbias vdda 0 en vbp vbpc vbn vbnc vcm bias
 xcore vdda 0 en vbp vbpc vbel vbeh vdum core
-.control
+"""
+
+
+def op_deck(header, netlist):
+    """Bias and core alone at their DC operating point."""
+    return f"""* Ardenz core operating point
+{core_circuit(header, netlist)}.control
 set num_threads=1
 op
 print v(vbel) v(vbeh)
@@ -136,6 +142,7 @@ echo "vbeh_avg = $&vbeh_avg"
 rusage all
 wrdata record.txt m_dtag m_dbit
 wrdata phases.txt {PHASE_LINES}
+wrdata supply.txt i(vdda)
 """
     return macro_deck(header, netlist, "Ardenz one conversion", True, control, options=f"gmin={GMIN}", ramp=ramp)
 
@@ -222,7 +229,23 @@ def main(argv=None):
     print(f"idd_ua = {-sim['idd'] * 1e6:.3f}")
     print(f"gap_min_ns = {phase.smallest * 1e9:.2f}")
     print(f"sequence_ns = {phase.sequence * 1e9:.2f}")
-    print(f"cpu_s = {cpu_op + cpu_conversion:.1f}")
+
+    # Model at the same corner and temperature, from its own block parameters
+    print("convert: model at the same corner", flush=True)
+    if args.corner:
+        temp = args.temp if args.temp is not None else settings["temp"]
+    else:
+        temp = float(os.environ["SIGNOFF_TEMP"])
+    seconds = resource.getrusage(resource.RUSAGE_CHILDREN)
+    x_model, _, assumptions = model.agreement(header, netlist, folder / "model", temp)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_model = (after.ru_utime - seconds.ru_utime) + (after.ru_stime - seconds.ru_stime)
+    for line in assumptions:
+        print(f"convert: model assumed {line}")
+    print(f"x_model = {x_model:.5f}")
+    print(f"x_difference = {x_model - x:.5f}")
+    print(f"model_cpu_s = {cpu_model:.1f}")
+    print(f"cpu_s = {cpu_op + cpu_conversion + cpu_model:.1f}")
     if args.trim:
         print_temperature(args.corner, x, netlist, folder)
     return 0

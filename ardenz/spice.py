@@ -44,10 +44,11 @@ def run(deck, folder, name):
     path = folder / f"{name}.sp"
     path.write_text(deck)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    # Keep stderr apart: its notes (gmin stepping) would otherwise land inside printed value lines
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment(folder),
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+                            stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = result.stdout
+    log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     if result.returncode != 0:

@@ -23,6 +23,7 @@ meas tran clka_max max v(CLKA) from={SETTLE} to={STOP}
 echo "idd = $&idd"
 echo "en_max = $&en_max"
 echo "clka_max = $&clka_max"
+wrdata supply.txt i(vdda)
 """
     print("standby: macro powered down", flush=True)
     log, cpu = run(macro_deck(header, netlist, "Ardenz standby", False, control, options="reltol=1e-4"), folder, "standby")

@@ -32,6 +32,7 @@ xrq rq rq 0 0 npn13G2 Nx=1
 set num_threads=1
 save v(vbel) v(vbeh) v(vcm) i(virep) i(vdda)
 tran 10n 61u 0 20n
+wrdata startup.txt i(virep) v(vbel) v(vbeh)
 echo ""
 
 * final values from the last point

@@ -13,7 +13,7 @@ set_input_delay $io_delay -clock clk [get_ports {rst_n start dout}]
 # Constrain registered outputs
 # clka is left out because it is the gated clock itself, not data.
 set_output_delay $io_delay -clock clk \
-  [get_ports {en rst1 rst2 code[*] guard fine dbit dtag busy}]
+  [get_ports {en rst1 rst2 code[*] guard fine dbit dtag busy k_lo[*] fine_sum[*]}]
 set_load 0.02 [all_outputs]
 
 # Derate every path by 5%

@@ -15,7 +15,9 @@ module ardenz_control (
   output logic       pre,
   output logic       dbit,
   output logic       dtag,
-  output logic       busy
+  output logic       busy,
+  output logic [4:0]  k_lo,
+  output logic [13:0] fine_sum
 );
 
   localparam logic [7:0] WakeLast = 8'd4;
@@ -38,6 +40,7 @@ module ardenz_control (
   logic       second;
   logic       decision;
   logic       clock_on;
+  logic [7:0] ones;
 
   // Sequence on rising edges
   always_ff @(posedge clk or negedge rst_n) begin
@@ -53,6 +56,9 @@ module ardenz_control (
       code   <= '0;
       guard  <= 1'b0;
       fine   <= 1'b0;
+      k_lo     <= '0;
+      fine_sum <= '0;
+      ones     <= '0;
     end else begin
       case (state)
         Idle: begin
@@ -60,6 +66,9 @@ module ardenz_control (
             state <= Wake;
             en    <= 1'b1;
             count <= '0;
+            k_lo     <= '0;
+            fine_sum <= '0;
+            ones     <= '0;
           end
         end
 
@@ -99,8 +108,12 @@ module ardenz_control (
           if (second) begin
             state <= Reset;
             guard <= 1'b0;
-            if (!decision && result != 5'd0)
+            if (!decision && result != 5'd0) begin
               code <= result - 1'b1;
+              k_lo <= result - 1'b1;
+            end else begin
+              k_lo <= result;
+            end
           end
         end
 
@@ -112,7 +125,12 @@ module ardenz_control (
           count <= '0;
         end
 
+        // Decimate d0 to d127 as a running sum of the ones count, which weighs
+        // dj by 128 - j. The register holds dj here because it was read on the
+        // falling edge of the same period, so d128 from Last is never added.
         Fine: begin
+          ones     <= ones + {7'b0, decision};
+          fine_sum <= fine_sum + {6'b0, ones} + {13'b0, decision};
           count <= count + 1'b1;
           if (count == FineLast)
             state <= Last;

@@ -23,7 +23,9 @@ module ardenz_cosim (
     .pre   (pre),
     .dbit  (dbit),
     .dtag  (dtag),
-    .busy  (busy)
+    .busy  (busy),
+    .k_lo  (),
+    .fine_sum ()
   );
 
   assign out = {en, clka, rst1, rst2, code, guard, fine, pre, dbit, dtag, busy};

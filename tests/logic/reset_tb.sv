@@ -6,7 +6,7 @@ module reset_tb;
 
   localparam real Period = 5000.0;
   localparam int ConvertPeriods = 147;
-  localparam int OutputCount = 11;
+  localparam int OutputCount = 13;
 
   logic clk = 1'b0;
   logic rst_n = 1'bx;
@@ -15,6 +15,8 @@ module reset_tb;
 
   logic       en, clka, rst1, rst2, guard, fine, pre, dbit, dtag, busy;
   logic [4:0] code;
+  logic [4:0] k_lo;
+  logic [13:0] fine_sum;
 
   integer seed = 7;
   logic [OutputCount-1:0] unknown_seen = '0;
@@ -42,7 +44,7 @@ module reset_tb;
       unknown_seen |= {$isunknown(en), $isunknown(clka), $isunknown(rst1),
                        $isunknown(rst2), $isunknown(code), $isunknown(guard),
                        $isunknown(fine), $isunknown(pre), $isunknown(dbit), $isunknown(dtag),
-                       $isunknown(busy)};
+                       $isunknown(busy), $isunknown(k_lo), $isunknown(fine_sum)};
       #(Period / 8);
     end
   end

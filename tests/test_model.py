@@ -1,0 +1,121 @@
+"""Real-number model runner on known answers and garbled parameters."""
+
+import copy
+
+import numpy as np
+import pytest
+
+from ardenz import backend, model, model_bench, modulator
+
+DVBE = 0.05
+RATIOS = [9.43, 15.57, 22.81, 12.06]
+
+
+def core(ratios=RATIOS, dvbe=DVBE):
+    temps = [float(10 * i) for i in range(len(ratios))]
+    return {"core": {"temp_c": temps, "vbel_v": [x * dvbe for x in ratios],
+                     "vbeh_v": [(x + 1) * dvbe for x in ratios]}}
+
+
+def model_x(parameters, folder):
+    rows, assumptions = model.ratios(parameters, folder)
+    return np.array([row[2] for row in rows]), assumptions
+
+
+def test_ideal_model_reads_x(tmp_path):
+    x, assumptions = model_x(core(), tmp_path)
+    assert x == pytest.approx(RATIOS, abs=1.1e-3)
+    assert any("Gain1" in line for line in assumptions)
+
+
+def test_ideal_model_matches_modulator(tmp_path):
+    records, _ = model.run(core(), tmp_path)
+    for (_, vbel, vbeh, record), x in zip(records, RATIOS):
+        assert record == modulator.convert(x)
+
+
+@pytest.mark.parametrize("offset", [0.5e-3, -0.5e-3])
+def test_offset_moves_x(tmp_path, offset):
+    parameters = core()
+    parameters["integrator1"] = {"offset_v": offset}
+    x, assumptions = model_x(parameters, tmp_path)
+    assert x - np.array(RATIOS) == pytest.approx([-offset / DVBE] * len(RATIOS), abs=1.5e-3)
+    assert not any("Offset1" in line for line in assumptions)
+
+
+def test_feedback_ratio_scales_residue(tmp_path):
+    parameters = core()
+    parameters["dac"] = {"feedback_ratio": 1.05}
+    x, _ = model_x(parameters, tmp_path)
+    records, _ = model.run(parameters, tmp_path)
+    low = np.array([backend.low_code(record) for *_, record in records])
+    expected = low + (np.array(RATIOS) - low) / 1.05
+    assert x == pytest.approx(expected, abs=1.5e-3)
+
+
+def test_core_table_subset(tmp_path):
+    rows, _ = model.ratios(core(), tmp_path, temps=[10.0])
+    assert len(rows) == 1 and rows[0][2] == pytest.approx(RATIOS[1], abs=1.1e-3)
+    with pytest.raises(model.ModelError):
+        model.ratios(core(), tmp_path, temps=[15.0])
+
+
+@pytest.mark.parametrize("section,key,value", [
+    ("dac", "group_ratio", [1.0, 1.0, 1.0, 1.0]),
+    ("dac", "group_ratio", [1.0, 1.0, "x", 1.0, 1.0]),
+    ("integrator1", "gain", "high"),
+    ("integrator1", "leak", 0.9),
+    ("integrator1", "offset_v", float("nan")),
+    ("integrator2", "a2", 5.0),
+    ("extra", "unknown_term", "1.0"),
+])
+def test_garbled_parameters_fail(tmp_path, section, key, value):
+    parameters = core()
+    parameters[section] = {key: value}
+    with pytest.raises(model.ModelError):
+        model.ratios(parameters, tmp_path)
+
+
+def test_unknown_extra_named(tmp_path):
+    parameters = core()
+    parameters["extra"] = {"unknown_term": 1e-3}
+    _, assumptions = model_x(parameters, tmp_path)
+    assert any("extra.unknown_term" in line for line in assumptions)
+
+
+def test_garbled_core_fails(tmp_path):
+    for change in ("missing", "short", "swapped"):
+        parameters = copy.deepcopy(core())
+        if change == "missing":
+            del parameters["core"]
+        elif change == "short":
+            parameters["core"]["vbeh_v"].pop()
+        else:
+            parameters["core"]["vbel_v"], parameters["core"]["vbeh_v"] = (
+                parameters["core"]["vbeh_v"], parameters["core"]["vbel_v"])
+        with pytest.raises(model.ModelError):
+            model.ratios(parameters, tmp_path)
+
+
+def test_worst_keeps_sign():
+    assert model_bench.worst([0.5, -1.5, 1.0]) == -1.5
+    assert model_bench.worst([-0.5, 1.5, -1.0]) == 1.5
+
+
+def test_trims_hit_their_points():
+    temps = np.arange(-40.0, 130.0, 5.0)
+    kelvin = temps + 273.15
+    x = 0.66 * 300 / kelvin / 0.0416 * 0.8 + 4.0
+    two_point, one_point, gain = model_bench.trimmed(temps, x)
+    assert two_point[temps == 0.0] == pytest.approx(0.0)
+    assert two_point[temps == 100.0] == pytest.approx(100.0)
+    assert one_point[temps == 25.0] == pytest.approx(25.0)
+    assert gain > 0
+
+
+def test_alpha_scan_rejects_empty_sweep(tmp_path):
+    path = tmp_path / "sweep.csv"
+    path.write_text("temp_c,x_core,x_model\n")
+    with pytest.raises(model.ModelError):
+        model_bench.alpha_scan([path])
+

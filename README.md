@@ -99,7 +99,7 @@ The logic reads 135 decisions: five SAR decisions (MSB first), the guard decisio
 
 X = k_lo + 2·Σ (128 − j)·dj / 8385, for j = 0 to 127,
 
-with k_lo = n when the guard decision is 1 and n − 1 when it is 0. The reset period integrates X − k_lo once without feedback, so the input carries the weight 1 + 2 + … + 129 = 8385 by the end of fine cycle 128, and d128 carries no weight. μ uses α = 8.3, which makes VBEL + α·ΔVbe flat from −40 to 125 C on the core's typical operating points.
+with k_lo = n when the guard decision is 1 and n − 1 when it is 0. The reset period integrates X − k_lo once without feedback, so the input carries the weight 1 + 2 + … + 129 = 8385 by the end of fine cycle 128, and d128 carries no weight. μ uses α = 9.16, which gives the smallest worst error after the two-point trim over the typical, slow and fast core tables (0.145 C, against 0.81 C at α = 8.3, the value that makes VBEL + α·ΔVbe flat). `python3 -m ardenz.model_bench --alpha-scan` prints that table from the model bench's sweep files.
 
 ## Interfaces of the macro
 
