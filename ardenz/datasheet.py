@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import standby_bench
+from . import backend, standby_bench
 from .decisions import FINE_CYCLES
 from .spice import ROOT
 
@@ -232,7 +232,7 @@ def list_table(header, rows, widths):
 
 
 def commit_of(build):
-    """Commit of the tree that the sign-off run judged."""
+    """Commit of this tree, taken as the one that the sign-off run judged."""
     result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:
         raise DatasheetError("git cannot name the commit of this tree")
@@ -260,11 +260,11 @@ def performance_rows(config_path, build):
     return rows
 
 
-def write(build, integrator_build, doc):
+def write(build, integrator_build, doc, commit=None):
     spec_dir = build / "spec"
     report = json.loads(need(build / "report.json").read_text())
     layout_report = json.loads(need(integrator_build / "report.json").read_text())
-    commit = commit_of(build)
+    commit = commit or commit_of(build)
 
     print("datasheet: plotting the temperature error", flush=True)
     plot_temperature(spec_dir, doc / "datasheet_temperature.png")
@@ -290,6 +290,7 @@ def write(build, integrator_build, doc):
     figures = layout_report["figures"]
     text = TEMPLATE.format(
         commit=commit,
+        alpha=backend.ALPHA,
         verdict=report["verdict"],
         layout_verdict=layout_report["verdict"],
         area=figures.get("integrator1.area_um2", float("nan")),
@@ -325,7 +326,8 @@ Ardenz is a temperature sensor macro for IHP SG13G2. Two npn13G2 transistors,
 biased at I and 5I, give VBEL and VBEH. A zoom converter digitises
 X = VBEL/ΔVbe with five SAR steps, a guard-band step and {fine} cycles of a
 second-order incremental sigma-delta. The temperature is read as
-T = A·μ + B with μ = α/(α + X), after a two-point trim at 0 and 100 C. The
+T = A·μ + B with μ = α/(α + X) and α = {alpha}, after a two-point trim at 0
+and 100 C. The
 analog part runs on VDDA and sg13_hv devices, the conversion control on VDDD
 and the kit's standard cells. Between conversions the macro is powered down.
 
@@ -572,9 +574,10 @@ def main(argv=None):
     parser.add_argument("--build", default="build/signoff/ardenz", help="sign-off output of the macro")
     parser.add_argument("--layout-build", default="build/signoff/integrator1", help="sign-off output of integrator 1")
     parser.add_argument("--doc", default="doc", help="folder for the datasheet and its plots")
+    parser.add_argument("--commit", help="commit whose sign-off run made the outputs (default: this tree's)")
     args = parser.parse_args(argv)
     try:
-        write(ROOT / args.build, ROOT / args.layout_build, ROOT / args.doc)
+        write(ROOT / args.build, ROOT / args.layout_build, ROOT / args.doc, args.commit)
     except DatasheetError as error:
         raise SystemExit(f"datasheet: {error}")
     return 0

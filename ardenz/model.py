@@ -81,9 +81,13 @@ def model_parameters(parameters):
         for name, value in zip(GROUPS, ratios):
             result[name] = _number(value, f"dac.group_ratio {name}")
 
-    for name in GROUPS + ["FeedbackRatio", "GuardRatio", "StepGain1"]:
-        if not 0.5 < result[name] < 2.0:
-            raise ModelError(f"{name} = {result[name]:g} is not near its nominal 1")
+    # A group that moves no charge measures 0 within the meter's resolution of
+    # about 1e-5, which the model takes as it is
+    for name in GROUPS + ["FeedbackRatio", "GuardRatio"]:
+        if not -1e-3 < result[name] < 2.0:
+            raise ModelError(f"{name} = {result[name]:g} is outside 0 to 2")
+    if not 0.5 < result["StepGain1"] < 2.0:
+        raise ModelError(f"StepGain1 = {result['StepGain1']:g} is not near its nominal 1")
     if not 0.25 < result["A2"] < 1.0:
         raise ModelError(f"A2 = {result['A2']:g} is not near its nominal 0.5")
     for name in ("Gain1", "Gain2", "Swing1", "Swing2"):

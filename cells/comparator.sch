@@ -23,38 +23,38 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=TAIL}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=STROBE}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=M1P w=80u l=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {200 um2 for offset, wide for gm/Id} 240 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=M1P w=120u l=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {300 um2 for offset, wide for gm/Id} 240 40 0 0 0.15 0.15 {}
 C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=XP}
 C {lab_pin.sym} 180 0 0 0 {name=l6 lab=G1P}
 C {lab_pin.sym} 220 30 0 0 {name=l7 lab=TAIL}
 C {lab_pin.sym} 220 0 0 0 {name=l8 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=M2P w=80u l=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {200 um2 for offset, wide for gm/Id} 440 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=M2P w=120u l=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {300 um2 for offset, wide for gm/Id} 440 40 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 -30 0 0 {name=l9 lab=XP}
 C {lab_pin.sym} 380 0 0 0 {name=l10 lab=G2P}
 C {lab_pin.sym} 420 30 0 0 {name=l11 lab=TAIL}
 C {lab_pin.sym} 420 0 0 0 {name=l12 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=M1N w=80u l=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {200 um2 for offset, wide for gm/Id} 640 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=M1N w=120u l=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {300 um2 for offset, wide for gm/Id} 640 40 0 0 0.15 0.15 {}
 C {lab_pin.sym} 620 -30 0 0 {name=l13 lab=XM}
 C {lab_pin.sym} 580 0 0 0 {name=l14 lab=G1N}
 C {lab_pin.sym} 620 30 0 0 {name=l15 lab=TAIL}
 C {lab_pin.sym} 620 0 0 0 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=M2N w=80u l=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {200 um2 for offset, wide for gm/Id} 840 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=M2N w=120u l=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {300 um2 for offset, wide for gm/Id} 840 40 0 0 0.15 0.15 {}
 C {lab_pin.sym} 820 -30 0 0 {name=l17 lab=XM}
 C {lab_pin.sym} 780 0 0 0 {name=l18 lab=G2N}
 C {lab_pin.sym} 820 30 0 0 {name=l19 lab=TAIL}
 C {lab_pin.sym} 820 0 0 0 {name=l20 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=MLA w=8u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {latch nmos, 16 um2 for offset} 40 240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=MLA w=16u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {latch nmos, 32 um2 for offset} 40 240 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 170 0 0 {name=l21 lab=OA}
 C {lab_pin.sym} -20 200 0 0 {name=l22 lab=OB}
 C {lab_pin.sym} 20 230 0 0 {name=l23 lab=XP}
 C {lab_pin.sym} 20 200 0 0 {name=l24 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 200 0 0 {name=MLB w=8u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {latch nmos, 16 um2 for offset} 240 240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 200 0 0 {name=MLB w=16u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {latch nmos, 32 um2 for offset} 240 240 0 0 0.15 0.15 {}
 C {lab_pin.sym} 220 170 0 0 {name=l25 lab=OB}
 C {lab_pin.sym} 180 200 0 0 {name=l26 lab=OA}
 C {lab_pin.sym} 220 230 0 0 {name=l27 lab=XM}

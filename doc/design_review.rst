@@ -198,6 +198,21 @@ benches and one whole CI run. These rows carry its cases.
        of trtol = 1. Three tries at a looser step control stopped on the
        npn13G2 model (``doc/failures.rst``). Listed as open.
      - ``cpu_s`` of convert; the run time that ``.ci/run`` prints.
+   * - V6
+     - α = 8.3 was chosen to make VBEL + α·ΔVbe flat, which does not
+       minimise the error after the two-point trim. On the bias and core
+       operating points from −40 to 125 C, the trim at 0 and 100 C leaves
+       0.81 C of curvature at α = 8.3 and about 0.1 C near α = 9.2.
+     - minor
+     - α = 9.16, taken from the model bench's core tables at typical, slow
+       and fast by the smallest worst error after the two-point trim. The
+       back end, the model and the tests share the one constant
+       ``ardenz.backend.ALPHA``.
+     - ``python3 -m ardenz.model_bench --alpha-scan`` on the three sweep
+       files of the model bench, run by hand: worst 0.145 C at 9.16
+       (0.130, 0.138 and −0.145 C at typical, slow and fast), against
+       0.813 C at 8.3, 0.261 C at 9.0 and 0.162 C at 9.2. The model bench
+       holds trimmed_error at every corner and over 30 mismatch samples.
    * - V7
      - int1_loop, int2_loop and offset fed the integrators from ideal 1 uA
        sources and a 1.2 V VCM at every corner.
@@ -221,10 +236,12 @@ benches and one whole CI run. These rows carry its cases.
        and y1 and y2 out of reset had no run.
      - minor
      - A 30-seed bench, ``coarse_offset``, holds the comparator to 3 mV and
-       its sum with y1 and y2 out of reset to 5 mV. Neither is met: input
-       pairs of 400 um² brought the comparator to 2.40 mV but were not landed
-       (``doc/failures.rst``), and neither reset stores its OTA's offset.
-       Listed as open.
-     - coarse_offset, 30 seeds at typical: comparator 3.35 mV worst and
-       total 11.1 mV in CI. By hand with the wider pairs: comparator
-       2.40 mV, y1 6.60 mV, y2 11.55 mV, total 10.28 mV.
+       its sum with y1 and y2 out of reset to 5 mV. The comparator's input
+       pairs are now 300 um² and its latch NMOS 32 um², which meets the
+       first. Pairs of 400 um² stopped the conversion and were not landed
+       (``doc/failures.rst``). The sum is not met, because neither reset
+       stores its OTA's offset, and is listed as open.
+     - coarse_offset, 30 seeds at typical, run by hand with the landed
+       comparator: comparator 2.57 mV worst, total 10.9 mV. Whole
+       conversions at typical, slow and fast with it: x_error −0.00638,
+       −0.00495 and −0.00737. The CI run named in the README repeats both.

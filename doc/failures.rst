@@ -184,6 +184,13 @@ integrator, so it is kept and the row stays open. The sum with what y1
 and y2 carry out of reset is 10.3 mV worst against 5 mV in either case,
 because neither integrator's reset stores its OTA's offset.
 
+A third comparator, with input pairs of 300 um² and latch NMOS of 32 um², is
+the one in the design now. Its offset is 2.57 mV worst of the 30 seeds at
+typical, and it completed whole conversions at typical, slow and fast
+(x_error −0.00638, −0.00495 and −0.00737) with every other row of the
+macro still met. The sum with y1 and y2 out of reset is 10.9 mV worst, so
+the coarse-decision row stays open.
+
 Looser time-step control
 ------------------------
 
@@ -223,3 +230,69 @@ and the strip is 1.7 um wide. Listing the bias cell in
 offset row on the schematic, so the bias cell enters the offset bench as part
 of the bench, from its schematic netlist, and integrator 1 is still simulated
 from its extraction.
+
+
+Model offset with the wrong sign
+--------------------------------
+
+The first model added integrator 1's measured offset to the DAC input, while
+the parameter bench defines it as the input that leaves no drift. The model
+then read X 0.0076 high at the fast corner, where the transistors read it
+0.0076 low. The model now subtracts both integrators' offsets, as the
+parameter bench defines them, and a test moves X by a known offset in the
+right direction.
+
+What the fine-loop bench sees of the conversion's X shift
+---------------------------------------------------------
+
+The transistors read X below the core's operating point by 0.0066, 0.0064
+and 0.0076 (typical, slow, fast). The parameter bench runs bias, core, both
+DAC halves, both integrators, the comparator and the macro's phase
+generator for eight fine cycles. It finds the shift at typical (−0.0060) and
+fast (−0.0078) and puts it into integrator 1's offset. Runs of the same
+bench with parts left out showed where it comes from. Integrator 1 with
+the DAC and the core alone balances within 0.0003 of the operating point.
+Adding the comparator moves it by −0.0048, and integrator 2 by another
+−0.0008. Their input switches load y1 between PH2 falling and PH2D opening
+Cint1, and the OTA cannot restore y1 in that time. The macro's own phase
+generator in place of ideal phases adds about −0.0025. At the slow corner
+the bench gives only −0.0017, while the slow conversion deck, fitted over
+36 fine cycles, balances at −0.0061. Matching the phase timing, driving
+the controls through the level shifters and phase latches, and feeding
+the comparator's second pair did not close that gap. The model's X
+therefore differs from the transistors' by about +0.005 at slow, inside
+the 0.01 of model_agreement. The cause at slow is not found.
+
+Split value lines from the parameter benches
+--------------------------------------------
+
+The first sign-off runs of the model bench could not read some values,
+because ngspice's note on dynamic gmin stepping, written to stderr, landed
+inside a printed value line when both streams shared one pipe. ngspice's
+stderr is now kept apart and appended after its stdout.
+
+Parameter bench set-up
+----------------------
+
+Several first cuts of the parameter benches failed before they gave
+figures. The loop bench's operating point failed with the phase latches
+and phase 1 closed at the first point, so it now starts in phase 2 with the
+integrators precharged, as the macro wakes up. An open second-order loop
+gave only ones at the fast corner and left the fit without data, so the
+comparator's second pair sits at VCM and the loop runs first order. Five
+cycles could not separate the leak from the drift (0.018 against 0.008 at
+slow with twelve), so the bench runs eight. The DAC's charge meters sat
+at 40 V because ``rshunt`` leaked through the capacitor model's nodes, so
+that bench runs without it. The OTA sweep had positive feedback, because
+both OTAs invert, and now drives the inverting input. A measured leak of
+−0.0034 in one mismatch sample was first refused by the model's runner,
+which now takes a small negative leak as a gain above one per period.
+
+Decimator in the logic bench
+----------------------------
+
+The first self-checking bench counted the conversion's periods one short,
+and Icarus's ``$isunknown`` gave wrong results on a concatenation inside a
+task. The count was corrected, so the bench now expects 147 periods, and it
+tests for unknown bits by an XOR reduction.
+

@@ -53,6 +53,14 @@ def test_feedback_ratio_scales_residue(tmp_path):
     assert x == pytest.approx(expected, abs=1.5e-3)
 
 
+def test_dead_unit_group_reads_one_high_on_odd_codes(tmp_path):
+    # X 15.3 settles on k_lo 15, whose missing unit leaves one dVbe in the loop; 16.3 on k_lo 16
+    parameters = core(ratios=[15.3, 16.3])
+    parameters["dac"] = {"group_ratio": [0.0, 1.0, 1.0, 1.0, 1.0]}
+    x, _ = model_x(parameters, tmp_path)
+    assert x == pytest.approx([16.3, 16.3], abs=1.5e-3)
+
+
 def test_core_table_subset(tmp_path):
     rows, _ = model.ratios(core(), tmp_path, temps=[10.0])
     assert len(rows) == 1 and rows[0][2] == pytest.approx(RATIOS[1], abs=1.1e-3)
@@ -63,6 +71,8 @@ def test_core_table_subset(tmp_path):
 @pytest.mark.parametrize("section,key,value", [
     ("dac", "group_ratio", [1.0, 1.0, 1.0, 1.0]),
     ("dac", "group_ratio", [1.0, 1.0, "x", 1.0, 1.0]),
+    ("dac", "group_ratio", [1.0, -0.2, 1.0, 1.0, 1.0]),
+    ("dac", "guard_ratio", 2.5),
     ("integrator1", "gain", "high"),
     ("integrator1", "leak", 0.9),
     ("integrator1", "offset_v", float("nan")),

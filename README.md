@@ -74,6 +74,7 @@ Other targets:
 | `make layout` | draws integrator 1 with `layout/integrator1.tcl` in Magic and writes `build/layout/integrator1.gds` |
 | `make layout-picture` | renders `doc/integrator1_layout.png` from that GDS with KLayout |
 | `make crossed` | runs each block's shortest bench at the crossed corners and rewrites `doc/crossed.rst` (about 11 CPU-minutes, outside CI) |
+| `make datasheet` | rewrites `doc/datasheet.rst` and its plots from the sign-off outputs in `build/signoff/`; `make check` runs it after the sign-off |
 
 ## Repository
 
@@ -82,12 +83,13 @@ Other targets:
 | `cells/` | leaf cells as xschem schematics, one block a file |
 | `spice/` | `ardenz.spice`, the analog macro wired from the leaf cells, with estimated wire loads |
 | `rtl/` | `ardenz_control.sv`, the conversion control, and `ardenz_cosim.v`, its vector wrapper for d_cosim |
+| `model/` | `ardenz_model.sv`, the real-number model of the analog macro, and `ardenz_model_tb.sv`, which wires it to the control for the model bench |
 | `benches/` | plain ngspice decks, one a bench |
-| `ardenz/` | the back end (decimation, μ, trim), the modulator model and the command benches |
-| `tests/` | pytest tests, with test inputs in `tests/cases/` |
+| `ardenz/` | the back end (decimation, μ, trim), the modulator model, the command benches, the model's parameter benches and runner, and the datasheet script |
+| `tests/` | pytest tests, with test inputs in `tests/cases/`, the logic's Icarus benches in `tests/logic/` and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `layout/` | the Magic Tcl script of integrator 1 and its picture script |
-| `doc/` | the design review table, the design failures, the crossed corners and the layout picture |
+| `doc/` | the datasheet and its plots, the design review table, the design failures, the crossed corners, hand conversions and the layout picture |
 
 ## Conversion
 
@@ -115,6 +117,34 @@ with k_lo = n when the guard decision is 1 and n − 1 when it is 0. The reset p
 | DOUT | VDDD | out | the comparator's decision, held until the next strobe |
 | VDDA, VDDD, VSS | | | analog supply, logic supply, common ground |
 
+## Control logic
+
+`rtl/ardenz_control.sv` sequences a conversion from a 200 kHz clock, reads each decision on the falling clock edge, and decimates the fine decisions itself. It puts out the word k_lo and fine_sum = Σ (128 − j)·dj for j = 0 to 127, so that X = k_lo + 2·fine_sum/8385. The sum is formed as a running sum of the count of ones, which gives dj its weight 128 − j without a multiplier. The word is cleared when a conversion starts and held after it ends. The back end reads either the word (`ardenz.backend.word_ratio`) or the decision record (`ardenz.backend.ratio`), and `tests/test_word.py` runs the control in Icarus on the same records and finds both bit-exact.
+
+| port | direction | function |
+|---|---|---|
+| clk | in | 200 kHz conversion clock |
+| rst_n | in | asynchronous reset, active low; aborts a conversion and powers the macro down |
+| start | in | high at a rising clock edge while idle begins a conversion; ignored while busy |
+| dout | in | DOUT of the macro |
+| en, clka, rst1, rst2, code[4:0], guard, fine, pre | out | to the macro's ports of the same names |
+| busy | out | high from start until the conversion ends |
+| k_lo[4:0], fine_sum[13:0] | out | the result word |
+| dbit, dtag | out | each decision read, and a tag that toggles with each read |
+
+## Real-number model
+
+`model/ardenz_model.sv` is a real-number model of the analog macro, driven by the same control as the transistors. The core gives VBEL and VBEH from a table at the corner. The DAC units carry their measured ratios. Integrator 1 has finite gain, a leak, an offset, a reset residue and a swing limit, integrator 2 the same with its measured a2, and the comparator an offset on y1 + y2. The model's decisions go through the same back end as the transistors'.
+
+`ardenz/parameters.py` measures every parameter at the corner (or mismatch sample) from block benches in about 50 CPU-seconds: the bias and core over −40 to 125 C in 5 C steps, the DAC's charge per unit through its own switches, both OTAs' gain and swing, the comparator's threshold, and eight fine cycles of the DAC, both integrators, the comparator and the macro's phase generator. The last bench gives integrator 1's gain per period, leak and offset. That offset carries what moves the fine loop's balance away from the core's operating point. Here it is mostly the load of the comparator's and integrator 2's input switches on y1 between PH2 falling and PH2D opening Cint1, which the OTA cannot restore in that time. `doc/failures.rst` records how that was found, and that the bench does not find the whole shift at the slow corner. A parameter that no bench measures is named as an assumption in the model (the summing-node capacitance over Cint1, 17.5, and the phase-edge delay).
+
+Run the model bench by hand at one corner, or at a mismatch sample:
+
+```
+python3 -m ardenz.model_bench --corner typical
+python3 -m ardenz.model_bench --corner typical --seed 3
+```
+
 ## Sign-off
 
 `signoff/ardenz.toml` (kind models) holds every row of `signoff/ardenz.limits.toml`, a copy of the locked limits, and the project's own rows for the phase gaps and the coarse-decision offset. The leaf cells are its cells, and the benches include `spice/ardenz.spice` where they need the whole macro. Integrator 1 has its layout key there, so every bench that holds it simulates the extracted layout. `signoff/integrator1.toml` (kind analog) holds the drawn integrator 1 to zero DRC errors and an LVS match, and runs the offset row on its extraction. `signoff/pending` lists every row that is not met yet and every part of the specification that is not built yet, and CI prints it.
@@ -130,5 +160,18 @@ The benches are:
 | int1_loop, int2_loop | loop gain of each integrator in both phases and of each CMFB loop, biased by the bias cell |
 | noise | charge frozen on the summing nodes at the end of Φ1 and Φ2, from .noise with the core and bias lines, scaled to one conversion (an estimate) |
 | coarse_offset | the comparator's input offset and what y1 and y2 carry out of reset, 30 mismatch samples |
+| model | the model's block parameters at the corner or mismatch sample, then the model from −40 to 125 C with the two-point and one-point trims |
+| logic | the control around the ideal real-number model in Icarus, 173 conversions checked against the X that the model was given |
+| reset, flow | the control's reset test in Icarus, and the control through the stock OpenROAD flow timed at the slow and fast cell corners |
+
+The planted faults are patches that sign-off applies to a copy of the project:
+
+| fault | slip | caught by |
+|---|---|---|
+| `bias_startup_gate` | the bias cell's start-up kick transistor has its gate on VSS instead of the sense node | bias_settling_enable |
+| `core_source_ratio` | two of QH's five cascodes drain into VDUM, so the core runs at 3:1 and X leaves the SAR range at the cold end | trimmed_error, through the model bench |
+| `integrator1_pair_drain` | the inner INP finger of integrator 1's input pair has its drain on the wrong half | LVS of `signoff/integrator1.toml` |
+| `logic_dtag_reset` | the decision tag is left out of the asynchronous reset | logic_reset |
+| `logic_fine_weight` | the fine sum adds the count of ones from before each decision, so dj weighs 127 − j | logic_bench |
 
 Benches outside sign-off, run by hand: `benches/coreload.sp` (VBEL at the sampling instant after 16 units and the Vbe unit join), `benches/timing.sp` (phase edges and control latches) and `benches/comparator.sp` (delay, decision and offset). `make crossed` runs the short benches at corners that cross process, supply and temperature, and `doc/crossed.rst` records what they gave. `doc/conversions.rst` records whole conversions run by hand at 0 C, 100 C and a crossed corner.
