@@ -37,9 +37,10 @@ def configuration(path):
     config = tomllib.loads(need(path).read_text())
     include = config.get("include")
     merged = {"spec": [], "bench": [], "cell": [], "corner": []}
-    for part in ([tomllib.loads(need(ROOT / include).read_text())] if include else []) + [config]:
+    parts = [(tomllib.loads(need(ROOT / include).read_text()), "specification")] if include else []
+    for part, origin in parts + [(config, "design target")]:
         for key in merged:
-            merged[key] += part.get(key, [])
+            merged[key] += [dict(entry, origin=origin) for entry in part.get(key, [])]
     return merged
 
 
@@ -252,7 +253,7 @@ def performance_rows(config_path, build):
         if found is None:
             raise DatasheetError(f"row {spec['name']} is not in {build / 'spec/table.md'}")
         worst = f"{found['worst']} {found['unit']}".strip() if found["worst"] else "not measured"
-        kind = "stretch" if spec.get("stretch") else "limit"
+        kind = "stretch" if spec.get("stretch") else spec["origin"]
         # signoff words its status by netlist kind; the From column says which netlist
         status = re.sub(r" on the (schematic|extracted layout)", "", found["status"])
         rows.append([f"{spec['name']} ({kind})", about, found["limit"], worst, found["where"] or "",
@@ -498,7 +499,9 @@ Performance
 Each row gives its limit, its worst figure over the corners (and over the
 mismatch samples where it has them), where that figure fell, and whether it
 comes from the real-number model, the logic, the schematic or the extracted
-layout. A stretch row gates nothing.
+layout. A row marked specification holds a limit of the specification, a
+design target is the design's own budget for a block, and a stretch row
+gates nothing.
 
 {performance}
 The drawn integrator 1 is signed off on its own, with its extraction
