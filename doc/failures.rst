@@ -245,23 +245,26 @@ right direction.
 What the fine-loop bench sees of the conversion's X shift
 ---------------------------------------------------------
 
-The transistors read X below the core's operating point by 0.0066, 0.0064
-and 0.0076 (typical, slow, fast). The parameter bench runs bias, core, both
-DAC halves, both integrators, the comparator and the macro's phase
-generator for eight fine cycles. It finds the shift at typical (−0.0060) and
-fast (−0.0078) and puts it into integrator 1's offset. Runs of the same
-bench with parts left out showed where it comes from. Integrator 1 with
+With the previous comparator (input pairs of 200 um²) the transistors read
+X below the core's operating point by 0.0066, 0.0064 and 0.0076 (typical,
+slow, fast). The parameter bench runs bias, core, both DAC halves, both
+integrators, the comparator and the macro's phase generator for eight fine
+cycles. It found the shift at typical (−0.0060) and fast (−0.0078) and puts
+it into integrator 1's offset. Runs of the same bench at typical with parts
+left out showed where it comes from. Integrator 1 with
 the DAC and the core alone balances within 0.0003 of the operating point.
 Adding the comparator moves it by −0.0048, and integrator 2 by another
 −0.0008. Their input switches load y1 between PH2 falling and PH2D opening
 Cint1, and the OTA cannot restore y1 in that time. The macro's own phase
 generator in place of ideal phases adds about −0.0025. At the slow corner
-the bench gives only −0.0017, while the slow conversion deck, fitted over
+the bench gave only −0.0017, while the slow conversion deck, fitted over
 36 fine cycles, balances at −0.0061. Matching the phase timing, driving
 the controls through the level shifters and phase latches, and feeding
-the comparator's second pair did not close that gap. The model's X
-therefore differs from the transistors' by about +0.005 at slow, inside
-the 0.01 of model_agreement. The cause at slow is not found.
+the comparator's second pair did not close that gap. With the wider
+comparator that the design now carries, the bench gives +0.0003 at slow
+against the transistors' −0.0050 (CI run on commit c026723), so the
+model's X differs from the transistors' by +0.0053 there, inside the 0.01
+of model_agreement. The cause at slow is not found.
 
 Split value lines from the parameter benches
 --------------------------------------------

@@ -48,7 +48,7 @@ Every figure below was made on 2026-12-20 by one run of `.ci/run` on a fresh clo
 | logic_reset | 0 unknown outputs | 0 | | | | reset (Icarus) |
 | logic_setup_slack, logic_hold_slack, logic_route | ≥ 0 ns, ≥ 0 ns, 0 | 1499.0 ns, 0.18 ns, 0 | | | | flow (OpenROAD, slow and fast cell corners) |
 
-Each conversion starts from power-down, with VDDA ramped up from zero. The converted X agrees with the core's operating point within 0.008 at every corner, with n and k_lo as the operating point predicts. The model, run at the same corner from its own block parameters, reads within 0.0053 of the transistors. Its X shift against the core comes from integrator 1's measured offset, which at typical and fast holds most of what the transistors show and at slow about a third (see Real-number model). Over 30 mismatch samples the trimmed error reaches 1.66 C, against the plan's 0.5 C share for mismatch. The core's own mismatch moves X at −40 C from 20.0 to 28.3 over those samples. Its unit current sources (8 um² each) are the likely cause, but the spread was not split by device. The noise estimate is the charge frozen on the summing nodes at both sampling instants, with the core's and the bias lines' noise. It meets its stretch row except at the fast corner, as the plan expects. The phase gaps and the coarse-decision budget are not met and stand in `signoff/pending` with their reasons.
+Each conversion starts from power-down, with VDDA ramped up from zero. The converted X agrees with the core's operating point within 0.008 at every corner, with n and k_lo as the operating point predicts. The model, run at the same corner from its own block parameters, reads within 0.0053 of the transistors. Its X shift against the core comes from integrator 1's measured offset, which at typical and fast holds most of what the transistors show and at slow none of it (see Real-number model). Over 30 mismatch samples the trimmed error reaches 1.66 C, against the plan's 0.5 C share for mismatch. The core's own mismatch moves X at −40 C from 20.0 to 28.3 over those samples. Its unit current sources (8 um² each) are the likely cause, but the spread was not split by device. The noise estimate is the charge frozen on the summing nodes at both sampling instants, with the core's and the bias lines' noise. It meets its stretch row except at the fast corner, as the plan expects. The phase gaps and the coarse-decision budget are not met and stand in `signoff/pending` with their reasons.
 
 The CI run took 29 min 49 s on 8 cores and ended with `SIGNOFF OPEN` for `signoff/ardenz.toml` (23 of 25 spec items met, 4 of 5 planted faults caught, every miss on the pending list) and `SIGNOFF PASS` for `signoff/integrator1.toml` (its planted layout fault caught by LVS). The missed fault is `core_source_ratio`: at the slow corner the model bench stops without a figure when X lies beyond the fine loop's reach, so sign-off counts an error and not a catch. One conversion with the model beside it took 1323 to 1409 CPU-seconds, over the plan's 600, of which the model took 40 to 52. A model bench run took 34 to 55 CPU-seconds.
 
