@@ -304,7 +304,7 @@ def write(build, integrator_build, doc, commit=None):
         noise_slow=noise["slow"],
         noise_fast=noise["fast"],
         fine=FINE_CYCLES,
-        last=FINE_CYCLES,
+        last=FINE_CYCLES - 1,
         periods=PERIODS,
         norm=(FINE_CYCLES + 1) * (FINE_CYCLES + 2) // 2,
         performance=list_table(["Row", "Condition", "Limit", "Worst", "At", "From", "Status"],
@@ -328,9 +328,9 @@ biased at I and 5I, give VBEL and VBEH. A zoom converter digitises
 X = VBEL/ΔVbe with five SAR steps, a guard-band step and {fine} cycles of a
 second-order incremental sigma-delta. The temperature is read as
 T = A·μ + B with μ = α/(α + X) and α = {alpha}, after a two-point trim at 0
-and 100 C. The
-analog part runs on VDDA and sg13_hv devices, the conversion control on VDDD
-and the kit's standard cells. Between conversions the macro is powered down.
+and 100 C. The analog part runs on VDDA and sg13_hv devices, the conversion
+control on VDDD and the kit's standard cells. Between conversions the macro
+is powered down.
 
 Every figure in this datasheet comes from one ``signoff run`` of both
 sign-off configurations on commit {commit}. The macro's configuration ended
@@ -485,7 +485,7 @@ A conversion takes {periods} clock periods ({conversion_us:.0f} us at 200 kHz).
      - the incremental loop makes the decisions d0 to d{last}
    * - last
      - 1
-     - the final decision is read, then EN falls and CLKA stops
+     - the final decision d{fine} is read, then EN falls and CLKA stops
 
 The result is
 
