@@ -157,7 +157,7 @@ benches and one whole CI run. These rows carry its cases.
        bench clock running and places no element inside the macro. The core's
        diodes run without self-heating and the deck at a gmin of 1e-11 S,
        because the transient stopped on them otherwise.
-     - convert at every corner (x_error −0.00662, −0.00638 and −0.00760 at typical, slow and fast with the extracted integrator 1, in the CI run named in the README); standby at the fast corner.
+     - convert at every corner (x_error −0.00662, −0.00638 and −0.00760 at typical, slow and fast with the extracted integrator 1 and the previous comparator, in the CI run on commit feebe2b, and −0.00638, −0.00495 and −0.00737 with the wider comparator in the CI run named in the README); standby at the fast corner.
    * - V2
      - The noise bench scaled the summing-node voltage noise by 5.4 pF, so
        switch noise that moves both plates together set the figure and the
