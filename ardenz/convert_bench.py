@@ -7,14 +7,13 @@ and SIGNOFF_DIR, or by hand with --corner for a run outside sign-off.
 import argparse
 import math
 import os
-import resource
 from pathlib import Path
 
 import numpy as np
 
 from . import backend, corners, crossed, gaps, model
 from .decisions import Record, RecordError
-from .spice import ROOT, SimulationError, command, run, values
+from .spice import ROOT, SimulationError, child_seconds, command, run, values
 
 CONTROL_LIBRARY = ROOT / "build/rtl/ardenz_cosim.so"
 PERIOD = 5e-6
@@ -236,10 +235,9 @@ def main(argv=None):
         temp = args.temp if args.temp is not None else settings["temp"]
     else:
         temp = float(os.environ["SIGNOFF_TEMP"])
-    seconds = resource.getrusage(resource.RUSAGE_CHILDREN)
+    start = child_seconds()
     x_model, _, assumptions = model.agreement(header, netlist, folder / "model", temp)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu_model = (after.ru_utime - seconds.ru_utime) + (after.ru_stime - seconds.ru_stime)
+    cpu_model = child_seconds() - start
     for line in assumptions:
         print(f"convert: model assumed {line}")
     print(f"x_model = {x_model:.5f}")

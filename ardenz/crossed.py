@@ -4,7 +4,6 @@ import argparse
 import json
 import os
 import re
-import resource
 import subprocess
 import sys
 import time
@@ -14,7 +13,7 @@ from pathlib import Path
 
 from . import corners, gaps
 from .corners import CORNERS
-from .spice import ROOT, STDCELLS, SimulationError, pdk_root, run
+from .spice import ROOT, STDCELLS, SimulationError, child_seconds, pdk_root, run
 
 
 def corner(mos, passives, temp, vdd, vdd_logic, about):
@@ -322,8 +321,7 @@ def main(argv=None):
     started = time.time()
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         results = list(pool.map(lambda pair: one_run(pair[0], pair[1], netlist, folder), pairs))
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu_minutes = (usage.ru_utime + usage.ru_stime) / 60
+    cpu_minutes = child_seconds() / 60
     wall_minutes = (time.time() - started) / 60
 
     folder.mkdir(parents=True, exist_ok=True)

@@ -137,13 +137,23 @@ def command_figure(path, name):
     return float(match[1])
 
 
-def plot_temperature(spec_dir, image):
+def pyplot():
+    """matplotlib's pyplot without a display."""
     import matplotlib
     matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+    import matplotlib.pyplot
+    return matplotlib.pyplot
 
+
+def save(figure, image):
+    figure.tight_layout()
+    figure.savefig(image, dpi=90)
+    pyplot().close(figure)
+
+
+def plot_temperature(spec_dir, image):
     columns = ["temp_c", "x_core", "x_model", "error_two_point_c", "error_one_point_c"]
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 6.0), sharex=True)
+    figure, (top, bottom) = pyplot().subplots(2, 1, figsize=(6.4, 6.0), sharex=True)
     samples = sorted((spec_dir / "model").glob("typical_sample_*/sweep.csv"))
     for index, path in enumerate(samples):
         sweep = load_columns(path, columns)
@@ -162,17 +172,11 @@ def plot_temperature(spec_dir, image):
     bottom.set_ylabel("error after trim at 0 and 100 C (C)")
     bottom.legend(fontsize=8)
     bottom.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(image, dpi=90)
-    plt.close(figure)
+    save(figure, image)
 
 
 def plot_supply(spec_dir, image):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    figure, (left, right) = plt.subplots(1, 2, figsize=(8.0, 3.4))
+    figure, (left, right) = pyplot().subplots(1, 2, figsize=(8.0, 3.4))
     for corner in CORNERS:
         time, (current,) = load_wrdata(spec_dir / "convert" / corner / "supply.txt", 1)
         centres, means = period_average(time, -current, 1 / CLOCK_HZ)
@@ -192,17 +196,11 @@ def plot_supply(spec_dir, image):
     right.axvspan(standby_bench.SETTLE * 1e6, standby_bench.STOP * 1e6, color="0.9", label="averaged")
     right.legend(fontsize=8)
     right.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(image, dpi=90)
-    plt.close(figure)
+    save(figure, image)
 
 
 def plot_startup(spec_dir, image):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    figure, (left, right) = plt.subplots(1, 2, figsize=(8.0, 3.4))
+    figure, (left, right) = pyplot().subplots(1, 2, figsize=(8.0, 3.4))
     for corner in CORNERS:
         for temp, style in (("-40", "-"), ("125", "--")):
             time, (unit, vbel, vbeh) = load_wrdata(spec_dir / "wakeup" / f"{corner}_temp_{temp}" / "startup.txt", 3)
@@ -219,9 +217,7 @@ def plot_startup(spec_dir, image):
     right.set_xlabel("time (us), EN rises at 1 us")
     right.set_ylabel("VBEL and VBEH (V)")
     right.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(image, dpi=90)
-    plt.close(figure)
+    save(figure, image)
 
 
 def list_table(header, rows, widths):
@@ -232,7 +228,7 @@ def list_table(header, rows, widths):
     return "\n".join(lines) + "\n"
 
 
-def commit_of(build):
+def commit_of():
     """Commit of this tree, taken as the one that the sign-off run judged."""
     result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:
@@ -265,7 +261,7 @@ def write(build, integrator_build, doc, commit=None):
     spec_dir = build / "spec"
     report = json.loads(need(build / "report.json").read_text())
     layout_report = json.loads(need(integrator_build / "report.json").read_text())
-    commit = commit or commit_of(build)
+    commit = commit or commit_of()
 
     print("datasheet: plotting the temperature error", flush=True)
     plot_temperature(spec_dir, doc / "datasheet_temperature.png")

@@ -7,23 +7,17 @@ mismatch sample) outside sign-off.
 import argparse
 import csv
 import os
-import resource
 from pathlib import Path
 
 import numpy as np
 
 from . import backend, corners, model, parameters
-from .spice import command
+from .spice import child_seconds, command
 
 SWEEP = [float(t) for t in range(-40, 130, 5)]
 TRIM_LOW = 0.0
 TRIM_HIGH = 100.0
 TRIM_ONE = 25.0
-
-
-def child_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def worst(errors):

@@ -37,20 +37,25 @@ def environment(folder):
     return env
 
 
+def child_seconds():
+    """CPU seconds of every finished child process so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def run(deck, folder, name):
     """Run one deck in batch mode; returns its log text and the child CPU seconds."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    before = child_seconds()
     # Keep stderr apart: its notes (gmin stepping) would otherwise land inside printed value lines
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment(folder),
                             stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = child_seconds() - before
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited {result.returncode} on {path}")
     for marker in ("Error:", "error:", "failed to load", "Cannot open", "simulation(s) aborted", "Timestep too small", "timestep too small"):
