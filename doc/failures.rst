@@ -249,10 +249,10 @@ With the previous comparator (input pairs of 200 um²) the transistors read
 X below the core's operating point by 0.0066, 0.0064 and 0.0076 (typical,
 slow, fast). The parameter bench runs bias, core, both DAC halves, both
 integrators, the comparator and the macro's phase generator for eight fine
-cycles. It found the shift at typical (−0.0060) and fast (−0.0078) and puts
-it into integrator 1's offset. Runs of the same bench at typical with parts
-left out showed where it comes from. Integrator 1 with
-the DAC and the core alone balances within 0.0003 of the operating point.
+cycles. In runs by hand it found the shift at typical (−0.0060) and fast
+(−0.0078), and it puts it into integrator 1's offset. Runs of the same
+bench at typical with parts left out showed where it comes from. Integrator
+1 with the DAC and the core alone balances within 0.0003 of the operating point.
 Adding the comparator moves it by −0.0048, and integrator 2 by another
 −0.0008. Their input switches load y1 between PH2 falling and PH2D opening
 Cint1, and the OTA cannot restore y1 in that time. The macro's own phase
@@ -265,6 +265,22 @@ comparator that the design now carries, the bench gives +0.0003 at slow
 against the transistors' −0.0050 (CI run on commit c026723), so the
 model's X differs from the transistors' by +0.0053 there, inside the 0.01
 of model_agreement. The cause at slow is not found.
+
+Planted core-ratio fault that ends as an error
+----------------------------------------------
+
+The first planted circuit fault for the model, ``core_source_ratio``, sets
+the core's current ratio to 3 so that X leaves the SAR range at the cold
+end. By hand it moved the trimmed error to 4.72 C at typical and 5.09 C at
+fast. In the CI run on commit 59bcb13 it was not counted as caught: at the
+slow corner, whose own temperature is −40 C, X is 33.4, the parameter
+bench's fine cycles never change decision, and the model bench exits
+without a figure, which sign-off reads as an error. The fault stays in and
+is listed as a miss. A second fault, ``dac_unit_plate``, leaves the one-unit
+DAC group on VDUM, which every corner's bench can still measure, and moves
+the trimmed error to −11.4, 23.6 and 23.5 C (typical, slow, fast) in runs
+by hand. The model's runner now takes a DAC group ratio from 0 to 2, so
+that a dead group is modelled rather than refused.
 
 Split value lines from the parameter benches
 --------------------------------------------
