@@ -10,7 +10,7 @@ CONTROL := build/rtl/ardenz_cosim.so
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all cells rtl venv convert test check signoff logic-reset flow clean
+.PHONY: all cells rtl venv convert test check signoff logic-reset flow clean mismatch
 
 all: cells rtl
 
@@ -65,6 +65,32 @@ logic-reset:
 
 flow:
 	flow/run.sh
+
+# Whole conversions at mismatch seeds 8, 24 and 26 side by side, outside CI.
+# Each seed's x_error is taken against its own operating point; a seed that
+# prints none fails the target.
+mismatch: venv cells rtl
+	@pids=""; for seed in 8 24 26; do \
+	  folder=build/mismatch/seed$$seed; rm -f $$folder/status; mkdir -p $$folder; \
+	  echo "mismatch: converting seed $$seed in $$folder"; \
+	  ( OMP_NUM_THREADS=1 $(PYTHON) -m ardenz.convert_bench --corner typical --seed $$seed --folder $$folder \
+	      > $$folder/convert.out 2>&1; echo $$? > $$folder/status ) & pids="$$pids $$!"; \
+	done; \
+	wait $$pids; failed=0; \
+	for seed in 8 24 26; do \
+	  folder=build/mismatch/seed$$seed; \
+	  x_error=$$(sed -n 's/^x_error = //p' $$folder/convert.out); \
+	  x_op=$$(sed -n 's/^x_op = //p' $$folder/convert.out); \
+	  if [ -n "$$x_error" ] && [ -n "$$x_op" ]; then \
+	    echo "mismatch: seed $$seed x_error = $$x_error (x_op = $$x_op)"; \
+	  else \
+	    echo "mismatch: seed $$seed printed no x_error"; failed=1; \
+	  fi; \
+	  if [ "$$(cat $$folder/status 2>/dev/null)" != 0 ]; then \
+	    echo "mismatch: seed $$seed failed, see $$folder/convert.out"; tail -n 3 $$folder/convert.out; failed=1; \
+	  fi; \
+	done; \
+	exit $$failed
 
 # Block benches at crossed corners, outside CI; writes doc/crossed.rst
 .PHONY: crossed

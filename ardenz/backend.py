@@ -5,13 +5,13 @@ import numpy as np
 from .decisions import FINE_CYCLES
 
 # Weight of dVbe in mu, chosen for the smallest worst error after the two-point
-# trim over the typical, slow and fast core tables from -40 to 125 C: 0.145 C at
-# 9.16, against 0.81 C at 8.3, which only makes VBEL + ALPHA * dVbe flat
-ALPHA = 9.16
+# trim over the typical, slow and fast core tables of the swapped 2 uA core from
+# -40 to 125 C: 0.135 C at 8.76, against 0.298 C at 9.16 and 0.491 C at 8.3
+ALPHA = 8.76
 
 # Gain of the one-point trim in C per unit of mu, held for every part. It is
-# trim_gain_c of the model bench at the typical corner with ALPHA (795.71)
-ONE_POINT_GAIN = 795.7
+# trim_gain_c of the model bench at the typical corner with ALPHA (831.6)
+ONE_POINT_GAIN = 831.6
 
 # Weights of the fine decisions d0 to d127: d0 is strobed at the end of the
 # reset period, which integrates the input once without feedback, so the input

@@ -20,12 +20,20 @@ PERIOD = 5e-6
 FIRST_EDGE = 5e-6
 START = 30e-6
 RAMP = 4e-6
-# Junction gmin of the conversion and of the core's operating point. At the
-# default 1e-12 the transient stopped with "timestep too small" on the core's
-# diodes at phase edges; both decks share it, so X and its reference move together.
+# Junction gmin and node shunt of the conversion and of the core's operating
+# point. At the default gmin of 1e-12 the transient stopped with "timestep too
+# small" on the core's diodes at phase edges, and without the shunt it stopped
+# on QA in the VDDA ramp at the slow corner and at some mismatch seeds. Both
+# decks share them, so X and its reference move together.
 GMIN = 1e-11
-PHASE_LINES = "xdut.ph1 xdut.ph1d xdut.ph2 xdut.ph2d xdut.strobe"
+RSHUNT = 1e12
+NUMERICS = f"gmin={GMIN} rshunt={RSHUNT}"
+PHASE_LINES = "xdut.ph1 xdut.ph1d xdut.ph2 xdut.ph2d xdut.strobe xdut.swap"
 STOP = START + 149 * PERIOD
+# The core is compared with its operating point this many periods into the
+# wake-up wait, before PRE falls; both must show one die in state B.
+WAIT_CHECK = 4.3
+SETTLING_BAND = 0.5e-3
 
 LOGIC_TO_MACRO = ["EN", "CLKA", "RST1", "RST2", "CODE4", "CODE3", "CODE2", "CODE1", "CODE0", "GUARD", "FINE", "PRE"]
 
@@ -38,26 +46,43 @@ def includes(header, netlist):
 def core_circuit(header, netlist):
     """Bias and core alone, enabled, with the conversion's gmin."""
     return f"""{includes(header, netlist)}
-.option gmin={GMIN}
+.option {NUMERICS}
 vdda vdda 0 {{vdd}}
 ven en 0 {{vdd}}
 xbias vdda 0 en vbp vbpc vbn vbnc vcm bias
-xcore vdda 0 en vbp vbpc vbel vbeh vdum core
+xcore vdda 0 en swap vbp vbpc vbel vbeh vdum core
+vswap swap 0 0
 """
 
 
+OP_NAMES = ["op_vbel_a", "op_vbeh_a", "op_vbel_b", "op_vbeh_b"]
+
+
 def op_deck(header, netlist):
-    """Bias and core alone at their DC operating point."""
+    """Bias and core alone at their DC operating points in state A and state B."""
     return f"""* Ardenz core operating point
 {core_circuit(header, netlist)}.control
 set num_threads=1
 op
-print v(vbel) v(vbeh)
-echo "op_vbel = $&v(vbel)"
-echo "op_vbeh = $&v(vbeh)"
+echo "op_vbel_a = $&v(vbel)"
+echo "op_vbeh_a = $&v(vbeh)"
+let high = v(vdda)
+alter vswap = high
+op
+echo "op_vbel_b = $&v(vbel)"
+echo "op_vbeh_b = $&v(vbeh)"
 .endc
 .end
 """
+
+
+def core_ratio(op):
+    """X of the swapped pair: (VBE_A + VBE_B) / (dVbe_A + dVbe_B).
+
+    State A puts QA on VBEL and QB on VBEH, state B the other way round.
+    """
+    vbe = op["op_vbel_a"] + op["op_vbel_b"]
+    return vbe / (op["op_vbeh_a"] + op["op_vbeh_b"] - vbe)
 
 
 def supply_ramp(steps=40, ramp=RAMP):
@@ -88,6 +113,10 @@ def macro_deck(header, netlist, title, start, control, options="", ramp=RAMP):
 vdda vdda 0 {supply_ramp(ramp=ramp)}
 vddd vddd 0 {{vdd_logic}}
 
+* macro before every other kit device, so that its bias and core draw the
+* same mismatch as in the core's operating-point deck
+xdut vdda vddd 0 EN CLKA RST1 RST2 CODE4 CODE3 CODE2 CODE1 CODE0 GUARD FINE PRE DOUT ardenz
+
 * bench clock and controls through their source impedance
 vclk clk_src 0 pulse(0 {{vdd_logic}} {FIRST_EDGE} 4n 4n {PERIOD / 2 - 4e-9} {PERIOD})
 rclk clk_src clk_in 1k
@@ -113,8 +142,6 @@ afromlogic [{logic_nodes}] [{logic_outputs}] fromlogic
 amonitor [d_dbit d_dtag d_busy] [m_dbit m_dtag m_busy] monitor
 .model monitor dac_bridge(out_low=0 out_high=1 t_rise=1n t_fall=1n)
 
-* macro
-xdut vdda vddd 0 EN CLKA RST1 RST2 CODE4 CODE3 CODE2 CODE1 CODE0 GUARD FINE PRE DOUT ardenz
 xbdout dout_b DOUT vddd 0 sg13g2_buf_1
 
 .control
@@ -138,12 +165,17 @@ echo "t_off = $&t_off"
 echo "idd = $&idd"
 echo "vbel_avg = $&vbel_avg"
 echo "vbeh_avg = $&vbeh_avg"
+let t_wait = t_on + {WAIT_CHECK * PERIOD}
+meas tran vbel_wait find v(xdut.vbel) at=$&t_wait
+meas tran vbeh_wait find v(xdut.vbeh) at=$&t_wait
+echo "vbel_wait = $&vbel_wait"
+echo "vbeh_wait = $&vbeh_wait"
 rusage all
 wrdata record.txt m_dtag m_dbit
 wrdata phases.txt {PHASE_LINES}
 wrdata supply.txt i(vdda)
 """
-    return macro_deck(header, netlist, "Ardenz one conversion", True, control, options=f"gmin={GMIN}", ramp=ramp)
+    return macro_deck(header, netlist, "Ardenz one conversion", True, control, options=NUMERICS, ramp=ramp)
 
 
 def read_decisions(path):
@@ -166,8 +198,7 @@ def print_temperature(corner, x, netlist, folder):
         header = folder / f"header_{temp:.0f}.spice"
         header.write_text(corners.header(corner, temp=temp))
         log, _ = run(op_deck(header, netlist), folder, f"op_{temp:.0f}")
-        op = values(log, ["op_vbel", "op_vbeh"])
-        mu_points.append(float(backend.mu(op["op_vbel"] / (op["op_vbeh"] - op["op_vbel"]))))
+        mu_points.append(float(backend.mu(core_ratio(values(log, OP_NAMES)))))
     gain, offset = backend.two_point_trim(*mu_points)
     print(f"temp_c = {float(backend.temperature(backend.mu(x), gain, offset)):.3f}")
 
@@ -180,6 +211,7 @@ def main(argv=None):
     parser.add_argument("--temp", type=float, help="temperature outside sign-off, in C (default: the corner's)")
     parser.add_argument("--ramp", type=float, default=RAMP,
                         help="length of the VDDA ramp outside sign-off, in s (default: %(default)g)")
+    parser.add_argument("--seed", type=int, help="mismatch sample outside sign-off (typical corner only)")
     parser.add_argument("--trim", action="store_true",
                         help="also print T, trimmed at 0 and 100 C on the core's operating point")
     args = parser.parse_args(argv)
@@ -191,7 +223,8 @@ def main(argv=None):
         if args.corner in crossed.CROSSINGS:
             header.write_text(crossed.header(args.corner))
         else:
-            header.write_text(corners.header(args.corner, temp=args.temp, stdcells=True))
+            header.write_text(corners.header(args.corner, temp=args.temp, stdcells=True,
+                                             seed=1 if args.seed is None else args.seed, mismatch=args.seed is not None))
         netlist = Path(args.netlist).resolve()
         settings = crossed.CROSSINGS.get(args.corner) or corners.CORNERS[args.corner]
         vdd = settings["vdd"]
@@ -202,12 +235,17 @@ def main(argv=None):
         vdd = float(os.environ["SIGNOFF_VDD"])
     print("convert: core operating point", flush=True)
     log, cpu_op = run(op_deck(header, netlist), folder, "op")
-    op = values(log, ["op_vbel", "op_vbeh"])
-    x_op = op["op_vbel"] / (op["op_vbeh"] - op["op_vbel"])
+    op = values(log, OP_NAMES)
+    x_op = core_ratio(op)
 
     print("convert: one conversion on transistors", flush=True)
     log, cpu_conversion = run(conversion_deck(header, netlist, args.ramp), folder, "conversion")
-    sim = values(log, ["t_on", "t_off", "idd", "vbel_avg", "vbeh_avg"])
+    sim = values(log, ["t_on", "t_off", "idd", "vbel_avg", "vbeh_avg", "vbel_wait", "vbeh_wait"])
+    wait_offset = max(abs(sim["vbel_wait"] - op["op_vbel_b"]), abs(sim["vbeh_wait"] - op["op_vbeh_b"]))
+    print(f"wait_offset_mv = {wait_offset * 1e3:.4f}")
+    if wait_offset > SETTLING_BAND:
+        raise SimulationError(f"the core at the end of the wake-up wait is {wait_offset * 1e3:.3f} mV from "
+                              "its operating point in state B, so the two decks do not hold one die")
     record = Record.from_stream(read_decisions(folder / "record.txt"))
     (folder / "decisions.txt").write_text(record.text())
 

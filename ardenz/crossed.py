@@ -11,9 +11,9 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import corners, gaps
+from . import convert_bench, corners, gaps
 from .corners import CORNERS
-from .spice import ROOT, STDCELLS, SimulationError, child_seconds, pdk_root, run
+from .spice import ROOT, STDCELLS, SimulationError, child_seconds, pdk_root, run, values
 
 
 def corner(mos, passives, temp, vdd, vdd_logic, about):
@@ -124,13 +124,25 @@ def run_command(name, bench, netlist, folder):
     return figures(result.stdout)
 
 
-def derive(bench, name, found, folder):
+def core_ratio(name, netlist, folder):
+    """X of the swapped pair from the core's operating points in both states."""
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "header_op.spice"
+    path.write_text(header(name))
+    log, _ = run(convert_bench.op_deck(path, netlist), folder, "op")
+    return convert_bench.core_ratio(values(log, convert_bench.OP_NAMES))
+
+
+def derive(bench, name, found, netlist, folder):
     """Figures computed from what a bench printed or wrote."""
     if bench == "comparator":
         decisions = {key: value for key, value in found.items() if key.startswith(("dout_", "bsd_"))}
         if decisions:
             found["wrong_decisions"] = sum(
                 1 for key, value in decisions.items() if value != (1 if "_pos" in key else 0))
+    # Take X from two operating points, because the wakeup deck holds state B alone
+    if bench == "wakeup":
+        found["x_op"] = core_ratio(name, netlist, folder)
     if bench == "timing" and "min_gap_ns" in found:
         result = gaps.measure(folder / "phases.txt", settings(name)["vdd"], *GAP_WINDOW)
         found["gaps_min_gap_ns"] = result.smallest * 1e9
@@ -162,7 +174,7 @@ def one_run(name, bench, netlist, folder):
     print(f"crossed: {bench} at {name}", flush=True)
     try:
         runner = run_command if "command" in BENCHES[bench] else run_deck
-        found = derive(bench, name, runner(name, bench, netlist, place), place)
+        found = derive(bench, name, runner(name, bench, netlist, place), netlist, place)
         error = None
     except (SimulationError, OSError, ValueError) as failure:
         found, error = {}, (str(failure) + cause(place / f"{bench}.log")).replace(f"{ROOT}/", "")
@@ -236,7 +248,9 @@ def report(results, corners, command, cpu_minutes, wall_minutes):
     sampled = [bench for bench, spec in BENCHES.items() if spec.get("mismatch")]
     out += [f"The {' and '.join(sampled)} benches run mismatch sample 1 (seed 1) at each corner, and every other "
             "bench runs without mismatch. The standby bench is the command bench of sign-off, fed with the same "
-            "header. The phase timing is also run at the locked corners, where its limits are set.", "",
+            "header. The wakeup bench holds the core in state B, as it rests while the clock is held low, so its "
+            "x_op comes from the core's DC operating points in state A and state B, as in the convert bench. "
+            "The phase timing is also run at the locked corners, where its limits are set.", "",
             "You can run the whole page again with ``make crossed``. A part of it, for example "
             "``python3 -m ardenz.crossed --corner ss_hot --bench timing``, prints its figures and leaves this "
             "page alone. Each run keeps its decks and logs in build/crossed/CORNER/BENCH/.", ""]

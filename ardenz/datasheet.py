@@ -320,7 +320,9 @@ Ardenz thermal monitor
 ======================
 
 Ardenz is a temperature sensor macro for IHP SG13G2. Two npn13G2 transistors,
-biased at I and 5I, give VBEL and VBEH. A zoom converter digitises
+QA and QB, are biased at I and 5I and swap their currents at every phase, so
+that VBEL and VBEH come from QA in phase 1 and from QB in phase 2 and each
+ΔVbe comes from one transistor at both currents. A zoom converter digitises
 X = VBEL/ΔVbe with five SAR steps, a guard-band step and {fine} cycles of a
 second-order incremental sigma-delta. The temperature is read as
 T = A·μ + B with μ = α/(α + X) and α = {alpha}, after a two-point trim at 0
@@ -558,8 +560,10 @@ Not characterised
 
 - Only integrator 1 is drawn. The figures of the other blocks carry estimated
   wire loads, not extracted ones.
-- Mismatch is run on the integrator offset, the comparator and the model. No
-  whole conversion on transistors is run with mismatch.
+- Mismatch is run on the integrator offset, the comparator and the model. In
+  sign-off no whole conversion on transistors is run with mismatch. Three
+  such conversions are run by hand with ``make mismatch``
+  (doc/conversions.rst).
 - The logic supply current and its share of the energy per conversion.
 - Self-heating of the core during a conversion, because the core's
   transistors are simulated without it.

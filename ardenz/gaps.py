@@ -7,11 +7,12 @@ import numpy as np
 
 from .spice import SimulationError
 
-LINES = ("PH1", "PH1D", "PH2", "PH2D", "STROBE")
+LINES = ("PH1", "PH1D", "PH2", "PH2D", "STROBE", "SWAP")
 
 # Edge order at the end of each phase, as (line, direction)
-END_OF_PHASE2 = (("PH2", "falls"), ("STROBE", "rises"), ("PH2D", "falls"), ("PH1", "rises"), ("PH1D", "rises"))
-END_OF_PHASE1 = (("PH1", "falls"), ("PH1D", "falls"), ("PH2", "rises"), ("PH2D", "rises"))
+END_OF_PHASE2 = (("PH2", "falls"), ("STROBE", "rises"), ("PH2D", "falls"), ("PH1", "rises"), ("SWAP", "falls"),
+                 ("PH1D", "rises"))
+END_OF_PHASE1 = (("PH1", "falls"), ("PH1D", "falls"), ("PH2", "rises"), ("SWAP", "rises"), ("PH2D", "rises"))
 
 
 class GapError(SimulationError):
@@ -41,7 +42,7 @@ def line_name(vector):
 
 
 def read_waveform(path):
-    """Time and the five lines from a wrdata file, in the order of LINES.
+    """Time and the six lines from a wrdata file, in the order of LINES.
 
     Takes ngspice's default layout (a time column before every vector) or one
     time column (wr_singlescale). A first line of names (wr_vecnames) is

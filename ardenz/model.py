@@ -18,7 +18,7 @@ LOAD1 = 17.5
 # Model parameter for each key of the parameter dict, with its ideal default
 KEYS = {
     ("integrator1", "gain"): ("Gain1", 1e15),
-    ("integrator1", "step_gain"): ("StepGain1", 1.0),
+    ("integrator1", "step_gain"): ("StepGain1", 0.5),
     ("integrator1", "offset_v"): ("Offset1", 0.0),
     ("integrator1", "leak"): ("Leak1", 0.0),
     ("integrator1", "swing_v"): ("Swing1", 1e3),
@@ -86,8 +86,8 @@ def model_parameters(parameters):
     for name in GROUPS + ["FeedbackRatio", "GuardRatio"]:
         if not -1e-3 < result[name] < 2.0:
             raise ModelError(f"{name} = {result[name]:g} is outside 0 to 2")
-    if not 0.5 < result["StepGain1"] < 2.0:
-        raise ModelError(f"StepGain1 = {result['StepGain1']:g} is not near its nominal 1")
+    if not 0.25 < result["StepGain1"] < 1.0:
+        raise ModelError(f"StepGain1 = {result['StepGain1']:g} is not near its nominal Cs/Cint1 of 0.5")
     if not 0.25 < result["A2"] < 1.0:
         raise ModelError(f"A2 = {result['A2']:g} is not near its nominal 0.5")
     for name in ("Gain1", "Gain2", "Swing1", "Swing2"):
@@ -110,27 +110,38 @@ def model_parameters(parameters):
     return result, assumptions
 
 
+CORE_COLUMNS = ["vbe_a_low_v", "vbe_a_high_v", "vbe_b_low_v", "vbe_b_high_v"]
+
+
 def core_points(parameters, temps=None):
-    """(label, VBEL, VBEH) for each temperature of the core table."""
+    """(temp, VBE_A at I, VBE_A at 5I, VBE_B at I, VBE_B at 5I) for each temperature of the core table."""
     core = parameters.get("core") if isinstance(parameters, dict) else None
     if not isinstance(core, dict):
         raise ModelError("parameters have no core table")
+    columns = ["temp_c"] + CORE_COLUMNS
     try:
-        table = list(zip(core["temp_c"], core["vbel_v"], core["vbeh_v"]))
+        lengths = {len(core[key]) for key in columns}
+        table = list(zip(*(core[key] for key in columns)))
     except (KeyError, TypeError):
-        raise ModelError("core table lacks temp_c, vbel_v or vbeh_v")
-    if not table or len({len(core[k]) for k in ("temp_c", "vbel_v", "vbeh_v")}) != 1:
+        raise ModelError(f"core table lacks one of {', '.join(columns)}")
+    if not table or len(lengths) != 1:
         raise ModelError("core table columns differ in length")
     points = []
-    for temp, vbel, vbeh in table:
-        temp, vbel, vbeh = (_number(v, "core table entry") for v in (temp, vbel, vbeh))
-        if not 0.2 < vbel < vbeh < 1.2:
-            raise ModelError(f"core at {temp:g} C: VBEL {vbel} V and VBEH {vbeh} V are not an operating point")
+    for row in table:
+        temp, a_low, a_high, b_low, b_high = (_number(value, "core table entry") for value in row)
+        for name, low, high in (("QA", a_low, a_high), ("QB", b_low, b_high)):
+            if not 0.2 < low < high < 1.2:
+                raise ModelError(f"core at {temp:g} C: {name} at {low} V and {high} V is not an operating point")
         if temps is None or any(abs(temp - t) < 1e-6 for t in temps):
-            points.append((temp, vbel, vbeh))
+            points.append((temp, a_low, a_high, b_low, b_high))
     if temps is not None and len(points) != len(set(temps)):
         raise ModelError(f"core table lacks some of {temps}")
     return points
+
+
+def pair_ratio(a_low, a_high, b_low, b_high):
+    """X of the swapped pair: (VBE_A + VBE_B) / (dVbe_A + dVbe_B)."""
+    return (a_low + b_low) / ((a_high - a_low) + (b_high - b_low))
 
 
 def compile_model(values, folder):
@@ -148,13 +159,14 @@ def compile_model(values, folder):
 
 
 def run(parameters, folder, temps=None):
-    """Convert at each core point; returns a list of (temp, vbel, vbeh, Record) and the assumptions."""
+    """Convert at each core point; returns a list of (core point, Record) and the assumptions."""
     folder = Path(folder).resolve()
     values, assumptions = model_parameters(parameters)
     points = core_points(parameters, temps)
     image = compile_model(values, folder)
     point_file = folder / "points.txt"
-    point_file.write_text("".join(f"p{i} {vbel!r} {vbeh!r}\n" for i, (_, vbel, vbeh) in enumerate(points)))
+    point_file.write_text("".join(f"p{i} " + " ".join(repr(v) for v in point[1:]) + "\n"
+                                  for i, point in enumerate(points)))
     result = subprocess.run(["vvp", "-n", str(image), f"+points={point_file}"], cwd=folder,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     (folder / "model.log").write_text(result.stdout)
@@ -166,17 +178,17 @@ def run(parameters, folder, temps=None):
         if len(words) == 3 and words[0] == "conversion":
             streams[words[1]] = words[2]
     records = []
-    for i, (temp, vbel, vbeh) in enumerate(points):
+    for i, point in enumerate(points):
         if f"p{i}" not in streams:
-            raise ModelError(f"model wrote no decisions at {temp:g} C")
-        records.append((temp, vbel, vbeh, Record.from_stream(int(c) for c in streams[f"p{i}"])))
+            raise ModelError(f"model wrote no decisions at {point[0]:g} C")
+        records.append((point, Record.from_stream(int(c) for c in streams[f"p{i}"])))
     return records, assumptions
 
 
 def ratios(parameters, folder, temps=None):
     """Model X at each point of the core table, as (temp, x_core, x_model)."""
     records, assumptions = run(parameters, folder, temps)
-    rows = [(temp, vbel / (vbeh - vbel), backend.ratio(record)) for temp, vbel, vbeh, record in records]
+    rows = [(point[0], pair_ratio(*point[1:]), backend.ratio(record)) for point, record in records]
     return rows, assumptions
 
 

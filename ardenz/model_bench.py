@@ -121,6 +121,9 @@ def main(argv=None):
     two_point, one_point, gain = trimmed(temps, x_model)
     write_sweep(folder / "sweep.csv", temps, x_core, x_model, two_point, one_point)
     cpu = child_seconds() - start
+    ideal_two_point, ideal_one_point, _ = trimmed(temps, x_core)
+    print(f"model: an ideal converter on the same core table reads {worst(ideal_two_point - temps):+.4f} C "
+          f"after the two-point trim and {worst(ideal_one_point - temps):+.4f} C after the one-point trim")
 
     print(f"x_cold = {x_model[0]:.5f}")
     print(f"x_hot = {x_model[-1]:.5f}")

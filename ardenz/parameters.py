@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import corners, modulator
-from .convert_bench import GMIN, core_circuit, includes
+from .convert_bench import GMIN, OP_NAMES, core_circuit, core_ratio, includes
 from .spice import SimulationError, run, values
 
 TEMPS = [float(t) for t in range(-40, 130, 5)]
@@ -46,67 +46,114 @@ def core_temps(temps, corner_temp):
     return points
 
 
+# Blocks in the order that every parameter deck expands them. ngspice draws
+# each device's mismatch in expansion order, so a deck places every block up
+# to the last one that it uses, idle where it does not need it, and one seed
+# then gives every deck the same die. The bias and core come first, as in the
+# macro. An idle block costs as much CPU time as a live one, so the comparator
+# comes before the DAC, whose deck is longer.
+DIE = [("bias", "xbias", "bias", 8), ("core", "xcore", "core", 9), ("comparator", "xcmp", "comparator", 13),
+       ("dacp", "xdacp", "dachalf", 25), ("dacn", "xdacn", "dachalf", 25), ("integrator1", "xint1", "integrator1", 16),
+       ("integrator2", "xint2", "integrator2", 15), ("phases", "xphases", "phases", 9)]
+
+# An idle bias and core stay at their operating point, because the npn13G2
+# finds none at -40 C with every pin on ground. Other idle blocks sit on
+# ground. The deck supplies vdda.
+IDLE = dict(bias="vdda 0 vdda vbp vbpc vbn vbnc vcm", core="vdda 0 vdda 0 vbp vbpc idle_vbel idle_vbeh idle_vdum")
+
+
+def die(wired):
+    """Instance lines of the die up to the last wired block; wired maps a block to its pins."""
+    names = [name for name, *_ in DIE]
+    unknown = set(wired) - set(names)
+    if unknown or not wired:
+        raise ValueError(f"no die block {sorted(unknown)}")
+    last = max(names.index(name) for name in wired)
+    lines = []
+    for name, instance, cell, count in DIE[:last + 1]:
+        pins = wired.get(name, IDLE.get(name, " ".join(["0"] * count))).split()
+        if len(pins) != count:
+            raise ValueError(f"{name} takes {count} pins, not {len(pins)}")
+        lines.append(f"{instance} {' '.join(pins)} {cell}")
+    return "\n".join(lines)
+
+
 # Core operating point over temperature
 
-def core_deck(header, netlist, temps, corner_temp):
-    """Bias and core at their operating point over temperature.
+def pair(vbel_a, vbeh_a, vbel_b, vbeh_b):
+    """QA and QB at I and 5I from VBEL and VBEH in state A (SWAP low) and state B."""
+    return dict(vbe_a_low_v=vbel_a, vbe_a_high_v=vbeh_b, vbe_b_low_v=vbel_b, vbe_b_high_v=vbeh_a)
 
-    The circuit and options of the convert bench's operating point give the
-    row at the corner's own temperature, so it reproduces x_op. The other
-    rows come from a tight DC sweep, or one operating point each where the
-    temperatures are not evenly spaced. The DAC is not placed because its
-    units are capacitors and draw no DC current.
-    """
-    grid = [t for t in temps if t != corner_temp]
+
+def state_lines(grid, state):
+    """Operating point at the corner and the DC sweep over the grid, in one state of the pair."""
+    lines = ["op", f"let corner_{state}_vbel = v(vbel)", f"let corner_{state}_vbeh = v(vbeh)",
+             f"print corner_{state}_vbel corner_{state}_vbeh"]
     steps = np.diff(grid)
-    if len(grid) > 2 and np.allclose(steps, steps[0]):
-        sweep = f"""option reltol=1e-6
-dc temp {grid[0]:g} {grid[-1]:g} {steps[0]:g}
-let index = 0
-while index < length(v(vbel))
-  let core_vbel_$&index = v(vbel)[index]
-  let core_vbeh_$&index = v(vbeh)[index]
-  print core_vbel_$&index core_vbeh_$&index
-  let index = index + 1
-end"""
+    if len(grid) > 1 and np.allclose(steps, steps[0]):
+        lines += [f"dc temp {grid[0]:g} {grid[-1]:g} {steps[0]:g}", "let point = 0",
+                  "while point < length(v(vbel))",
+                  f"  let core_{state}_vbel_$&point = v(vbel)[point]",
+                  f"  let core_{state}_vbeh_$&point = v(vbeh)[point]",
+                  f"  print core_{state}_vbel_$&point core_{state}_vbeh_$&point",
+                  "  let point = point + 1", "end"]
     else:
-        points = " ".join(f"{t:g}" for t in grid)
-        sweep = f"""let index = 0
-foreach celsius {points}
-  dc temp $celsius $celsius 1
-  let core_vbel_$&index = v(vbel)
-  let core_vbeh_$&index = v(vbeh)
-  print core_vbel_$&index core_vbeh_$&index
-  let index = index + 1
-end"""
-    return f"""* Ardenz core over temperature
+        for i, t in enumerate(grid):
+            lines += [f"dc temp {t:g} {t:g} 1", f"let core_{state}_vbel_{i} = v(vbel)[0]",
+                      f"let core_{state}_vbeh_{i} = v(vbeh)[0]", f"print core_{state}_vbel_{i} core_{state}_vbeh_{i}"]
+    return lines
+
+
+def core_deck(header, netlist, grid, vdd):
+    """Bias and core at their operating points, state A then state B.
+
+    Both states share one deck, so that they share one mismatch draw. The
+    corner's own temperature comes from an operating point, the grid from a
+    tight DC sweep.
+    """
+    lines = ["set num_threads=1", "set numdgt=10", "option reltol=1e-6"]
+    lines += state_lines(grid, "a")
+    lines.append(f"alter vswap = {vdd:g}")
+    lines += state_lines(grid, "b")
+    text = "\n".join(lines)
+    return f"""* Ardenz core over temperature in both states of the pair
 {core_circuit(header, netlist)}.control
-set num_threads=1
-set numdgt=10
-dc temp {corner_temp:g} {corner_temp:g} 1
-let corner_vbel = v(vbel)
-let corner_vbeh = v(vbeh)
-print corner_vbel corner_vbeh
-{sweep}
+{text}
 .endc
 .end
 """
 
 
-def measure_core(header, netlist, folder, temps, corner_temp):
-    print(f"parameters: core operating point at {len(temps)} temperatures", flush=True)
-    log, cpu = run(core_deck(header, netlist, temps, corner_temp), folder, "core")
+def measure_core(header, netlist, folder, temps, corner_temp, vdd):
+    print(f"parameters: core operating point at {len(temps)} temperatures in both states", flush=True)
     grid = [t for t in temps if t != corner_temp]
-    names = [f"core_{line}_{i}" for i in range(len(grid)) for line in ("vbel", "vbeh")]
-    found = values(log, names + ["corner_vbel", "corner_vbeh"])
-    table = {t: (found[f"core_vbel_{i}"], found[f"core_vbeh_{i}"]) for i, t in enumerate(grid)}
-    table[corner_temp] = (found["corner_vbel"], found["corner_vbeh"])
-    vbel = [table[t][0] for t in temps]
-    vbeh = [table[t][1] for t in temps]
-    for t, low, high in zip(temps, vbel, vbeh):
-        if not (0.3 < low < high < 1.2):
-            raise SimulationError(f"core at {t:g} C: VBEL {low} V and VBEH {high} V are not an operating point")
-    return dict(temp_c=list(temps), vbel_v=vbel, vbeh_v=vbeh), cpu
+    log, cpu = run(core_deck(header, netlist, grid, vdd), folder, "core")
+    names = [f"core_{state}_{line}_{i}" for state in "ab" for line in ("vbel", "vbeh") for i in range(len(grid))]
+    names += [f"corner_{state}_{line}" for state in "ab" for line in ("vbel", "vbeh")]
+    found = values(log, names)
+    states = {t: tuple(found[f"core_{state}_{line}_{i}"] for state in "ab" for line in ("vbel", "vbeh"))
+              for i, t in enumerate(grid)}
+    states[corner_temp] = tuple(found[f"corner_{state}_{line}"] for state in "ab" for line in ("vbel", "vbeh"))
+    table = dict(temp_c=list(temps), vbe_a_low_v=[], vbe_a_high_v=[], vbe_b_low_v=[], vbe_b_high_v=[])
+    for t in temps:
+        point = pair(*states[t])
+        for transistor in ("a", "b"):
+            low, high = point[f"vbe_{transistor}_low_v"], point[f"vbe_{transistor}_high_v"]
+            if not (0.3 < low < high < 1.2):
+                raise SimulationError(f"core at {t:g} C: Q{transistor.upper()} at {low} V and {high} V "
+                                      "is not an operating point")
+        for key, value in point.items():
+            table[key].append(value)
+    op = dict(zip(OP_NAMES, states[corner_temp]))
+    return table, core_ratio(op), cpu
+
+
+def core_sums(table, temp):
+    """VBE_A + VBE_B and dVbe_A + dVbe_B of the core table at one temperature."""
+    index = [abs(t - temp) < 1e-6 for t in table["temp_c"]].index(True)
+    low = table["vbe_a_low_v"][index] + table["vbe_b_low_v"][index]
+    high = table["vbe_a_high_v"][index] + table["vbe_b_high_v"][index]
+    return low, high - low
 
 
 # DAC charge per volt
@@ -124,8 +171,9 @@ def dac_deck(header, netlist):
     its bottom plates by DAC_STEP in phase 2 through the cell's own switches.
     The meters hold the top plates at ground, which a MIM capacitor does not
     notice, and read the charge on a 1 pF feedback capacitor whose 1e12 ohm
-    shunt only sets the operating point. Tolerances are tight because the
-    ratios are wanted to 1e-5.
+    shunt only sets the operating point. The ratios are wanted to 1e-5,
+    which reltol 1e-4 still gives (every charge within 1e-10 of its value at
+    1e-5, at typical).
     """
     count = len(DAC_GROUPS)
     selects = {"vbe": ["va2"], "g1": ["c0"], "g2": ["c1"], "g4": ["c2"], "g8": ["c3"], "g16": ["c4"],
@@ -158,9 +206,16 @@ def dac_deck(header, netlist):
         measures.append(f"print q_{name}")
     measures = "\n".join(measures)
     half = DAC_CYCLE / 2
+    controls = "c4 c3 c2 c1 c0 c4b c3b c2b c1b c0b guard guardb fine fineb bsd bsdb ph1d ph2d"
+    halves = die(dict(dacp=f"0 va2 0 step vdum 0 top_p {controls}", dacn=f"va2 0 step 0 vdum 0 top_n {controls}"))
     return f"""* Ardenz DAC charge per volt
 {includes(header, netlist)}
-.option method=gear reltol=1e-5 vntol=1e-8
+.option method=gear reltol=1e-4 vntol=1e-8 gmin={GMIN}
+
+* halves wired as in the macro, bottom-plate sources swapped on the - half,
+* behind an idle bias, core and comparator
+vdda vdda 0 {{vdd}}
+{halves}
 
 * phases: each cycle samples in its first half and moves the plates in its second
 vph1d ph1d_src 0 pulse({{vdd}} 0 {half:.9g} 3n 3n {half - 6e-9:.9g} {DAC_CYCLE:.9g})
@@ -174,10 +229,6 @@ cw_ph2d ph2d 0 113f
 vstep step 0 {DAC_STEP}
 vdum vdum 0 {DAC_STEP / 2}
 {sources}
-
-* halves wired as in the macro, bottom-plate sources swapped on the - half
-xdacp 0 va2 0 step vdum 0 top_p c4 c3 c2 c1 c0 c4b c3b c2b c1b c0b guard guardb fine fineb bsd bsdb ph1d ph2d dachalf
-xdacn va2 0 step 0 vdum 0 top_n c4 c3 c2 c1 c0 c4b c3b c2b c1b c0b guard guardb fine fineb bsd bsdb ph1d ph2d dachalf
 
 * charge meters on the top plates
 emeter_p meter_p 0 0 top_p 1e5
@@ -222,6 +273,13 @@ def measure_dac(header, netlist, folder):
     return dac_ratios(charges), cpu
 
 
+def dac_units(code, guard, dac):
+    """Units that a code and the guard select, each group at its measured ratio."""
+    groups = zip((1.0, 2.0, 4.0, 8.0, 16.0), dac["group_ratio"])
+    return sum(weight * ratio for bit, (weight, ratio) in enumerate(groups) if (code >> bit) & 1) \
+        + 0.5 * dac["guard_ratio"] * guard
+
+
 # OTA gain and swing
 
 def ota_deck(header, netlist):
@@ -232,16 +290,20 @@ def ota_deck(header, netlist):
     the OTA can no longer follow. The OTAs invert, so the source drives the
     - input; gain is the slope of output over that drive.
     """
+    blocks = die(dict(bias="vdda 0 vdda vbp vbpc vbn vbnc vcm",
+                      integrator1="vdda 0 in1p in1n y1p y1n 0 0 0 0 vbn vbnc vbp vbpc vcm 0",
+                      integrator2="vdda 0 vcm vcm y2p y2n 0 0 0 vbn vbnc vbp vbpc vcm 0"))
     return f"""* Ardenz OTA gain and swing
 {includes(header, netlist)}
-.option method=gear rshunt=1e12
+.option method=gear rshunt=1e12 gmin={GMIN}
 
+* bias and both integrators, integrator 1 on the summing nodes and integrator 2
+* on the OTA's own gates, behind an idle core, comparator and DAC
 vdda vdda 0 {{vdd}}
-xbias vdda 0 vdda vbp vbpc vbn vbnc vcm bias
 vtarget target 0 0
+{blocks}
 
 * integrator 1: inputs on the summing nodes, common mode at VCM
-xint1 vdda 0 in1p in1n y1p y1n 0 0 0 0 vbn vbnc vbp vbpc vcm 0 integrator1
 bin1 id1 0 v=0.1*tanh(1e4*(v(target) - v(y1p) + v(y1n)))
 ein1p in1p 0 vol='v(vcm) - v(id1)/2'
 ein1n in1n 0 vol='v(vcm) + v(id1)/2'
@@ -250,7 +312,6 @@ xload1p y1p 0 cap_cmim w=10u l=10u
 xload1n y1n 0 cap_cmim w=10u l=10u
 
 * integrator 2: inputs on the OTA's own gates
-xint2 vdda 0 vcm vcm y2p y2n 0 0 0 vbn vbnc vbp vbpc vcm 0 integrator2
 bin2 id2 0 v=0.1*tanh(1e4*(v(target) - v(y2p) + v(y2n)))
 ein2p xint2.sp 0 vol='v(vcm) - v(id2)/2'
 ein2n xint2.sn 0 vol='v(vcm) + v(id2)/2'
@@ -302,13 +363,16 @@ def comparator_deck(header, netlist, decisions=6, span=16e-3, cycle=120e-9):
     input moves by half the step before it, through a two-phase sample and
     hold so that no loop is algebraic.
     """
+    blocks = die(dict(bias="vdda 0 vdda vbp vbpc vbn vbnc vcm",
+                      comparator="vdda vddd 0 c1p c1n c2p c2n strobe 0 ph2 bsd bsdb dout"))
     return f"""* Ardenz comparator offset
 {includes(header, netlist)}
-.option method=gear reltol=1e-4 rshunt=1e12
+.option method=gear reltol=1e-4 rshunt=1e12 gmin={GMIN}
 
+* bias and comparator behind an idle core
 vdda vdda 0 {{vdd}}
 vddd vddd 0 {{vdd_logic}}
-xbias vdda 0 vdda vbp vbpc vbn vbnc vcm bias
+{blocks}
 
 * inputs through bench source impedances, pair 2 and the - side at a copy of VCM
 ecm cm 0 vcm 0 1
@@ -325,8 +389,6 @@ rph2 ph2_src ph2 1k
 rstrobe strobe_src strobe 1k
 xcph2 ph2 0 cap_cmim w=5u l=5u
 xcstrobe strobe 0 cap_cmim w=5u l=5u
-
-xcmp vdda vddd 0 c1p c1n c2p c2n strobe 0 ph2 bsd bsdb dout comparator
 xcbsd bsd 0 cap_cmim w=10u l=10u
 xcbsdb bsdb 0 cap_cmim w=10u l=10u
 cdout dout 0 10f
@@ -359,7 +421,7 @@ def measure_comparator(header, netlist, folder):
     return dict(offset_v=found["comparator_v"]), cpu
 
 
-# First integrator, second integrator and comparator in the fine loop
+# First integrator, second integrator and comparator through fine cycles
 
 PERIOD = 5e-6
 LOOP_CYCLES = 8
@@ -368,14 +430,38 @@ LOOP_STEP = 50e-9
 # The resets fall and FINE rises this long after the rising clock edge, just
 # before PH1 rises, as the phase latches let them in the macro
 CONTROL_DELAY = 14e-9
+# The forced decision moves this long after the rising clock edge, inside
+# phase 1 and after the slowest edge sequence, as the comparator's own latch
+# moves it once PH1 has risen
+FEEDBACK_DELAY = 400e-9
+# Residues that the forced decisions balance; a core outside them is measured
+# at the nearest one, and y1 then drifts by the difference each cycle
+RESIDUE_RANGE = (0.5, 1.5)
 WIRES = dict(sump=43e-15, sumn=42e-15, vbel=150e-15, vbeh=100e-15, vdum=150e-15, y1p=11e-15, y1n=11e-15,
-             y2p=30e-15, y2n=30e-15, ph1=95e-15, ph2=55e-15, ph1d=120e-15, ph2d=113e-15, bsd=40e-15, bsdb=40e-15)
+             y2p=30e-15, y2n=30e-15, ph1=95e-15, ph2=55e-15, ph1d=120e-15, ph2d=113e-15, bsd=40e-15, bsdb=40e-15,
+             cmp_bsd=40e-15, cmp_bsdb=40e-15, swap=30e-15)
 
 
 def low_code(x):
     """k_lo that the coarse search and guard step pick for X."""
     _, guard, code = modulator.coarse_search(x)
     return code if guard else max(code - 1, 0)
+
+
+def loop_setting(x, cycles=LOOP_CYCLES):
+    """Code, guard and forced feedback of the fine-cycle bench for a core at X.
+
+    The code is the macro's own k_lo. A core beyond the reach of code 31 gets
+    the guard unit as well. The feedback of each period follows the ideal
+    loop at the residue held inside RESIDUE_RANGE, so that y1 and y2 stay at
+    the loop's own levels without the loop having to balance. Period 0 is
+    the reset period.
+    """
+    code = low_code(x)
+    guard = int(code == 31 and x - code > RESIDUE_RANGE[1])
+    residue = min(max(x - code - 0.5 * guard, RESIDUE_RANGE[0]), RESIDUE_RANGE[1])
+    decisions = modulator.fine_loop(residue, cycles)
+    return code, guard, [0] + decisions[:cycles]
 
 
 def edges(times, high, start_high):
@@ -389,46 +475,58 @@ def edges(times, high, start_high):
     return "pwl(" + " ".join(points) + ")"
 
 
-def loop_deck(header, netlist, code, cycles=LOOP_CYCLES, step=LOOP_STEP):
-    """Bias, core, DAC, both integrators and the comparator through the fine cycles.
+def loop_deck(header, netlist, code, guard, feedback, step=LOOP_STEP):
+    """The macro's analog path through a reset period and fine cycles, the feedback forced.
 
-    The operating point is taken in phase 2 with both integrators precharged,
-    as the macro wakes up, and the first rising clock edge follows half a
-    period later. The macro's own phase generator makes the phases. The
-    comparator's second pair sits at VCM, so the loop is first order: it
-    decides on y1 alone and shows both decisions within a few cycles, while
-    its input switches and strobe still act on y1 in step with the feedback
-    that it sets, as in the macro.
+    Bias, core, DAC, both integrators, the comparator and the macro's phase
+    generator are wired as in the macro, and the phase generator swaps the
+    pair. The operating point is taken in phase 2 with both integrators
+    precharged, as the macro wakes up, and the first rising clock edge follows
+    half a period later. The feedback group takes its decision of each period
+    from a source, not from the comparator, which still samples and strobes
+    y1 and y2 as in the macro.
     """
     bits = [(code >> i) & 1 for i in range(4, -1, -1)]
     controls = []
     for i, bit in enumerate(bits):
         controls.append(f"vc{4 - i} c{4 - i}_q 0 {'{vdd}' if bit else 0}")
         controls.append(f"vc{4 - i}b c{4 - i}_qb 0 {0 if bit else '{vdd}'}")
+    controls.append(f"vguard guard_q 0 {'{vdd}' if guard else 0}")
+    controls.append(f"vguardb guard_qb 0 {0 if guard else '{vdd}'}")
     controls = "\n".join(controls)
     wires = "\n".join(f"cw_{node} {node} 0 {value:.4g}" for node, value in WIRES.items())
-    periods = LOOP_RESETS + cycles
+    periods = len(feedback)
     first = PERIOD / 2
     fine = first + LOOP_RESETS * PERIOD + CONTROL_DELAY
+    moves = [first + n * PERIOD + FEEDBACK_DELAY for n in range(1, periods) if feedback[n] != feedback[n - 1]]
     measures = []
     for n in range(periods):
         end = first + (n + 1) * PERIOD - 50e-9
-        middle = first + (n + 0.75) * PERIOD
-        measures += [f"meas tran y1_{n} find y1d at={end:.9g}", f"meas tran y2_{n} find y2d at={end:.9g}",
-                     f"meas tran bsd_{n} find v(bsd) at={middle:.9g}"]
+        measures += [f"meas tran y1_{n} find y1d at={end:.9g}", f"meas tran y2_{n} find y2d at={end:.9g}"]
     measures = "\n".join(measures)
     half = PERIOD / 2
+    dac = "c4_q c3_q c2_q c1_q c0_q c4_qb c3_qb c2_qb c1_qb c0_qb guard_q guard_qb fine_q fine_qb bsd bsdb ph1d ph2d"
+    blocks = die(dict(bias="vdda 0 vdda vbp vbpc vbn vbnc vcm",
+                      core="vdda 0 vdda swap vbp vbpc vbel vbeh vdum",
+                      dacp=f"vbel 0 vbel vbeh vdum 0 sump {dac}",
+                      dacn=f"0 vbel vbeh vbel vdum 0 sumn {dac}",
+                      integrator1="vdda 0 sump sumn y1p y1n ph1 ph2 ph2d rst1_q vbn vbnc vbp vbpc vcm pre",
+                      integrator2="vdda 0 y1p y1n y2p y2n ph1 ph2 rst2_q vbn vbnc vbp vbpc vcm pre",
+                      comparator="vdda vddd 0 y1p y1n y2p y2n strobe ph1 ph2 cmp_bsd cmp_bsdb dout",
+                      phases="vdda 0 clk_h ph1 ph1d ph2 ph2d strobe swap"))
     return f"""* Ardenz fine cycles for the model's parameters
 {includes(header, netlist)}
 
-* reltol 3e-4 moved the balance by 5e-5 of X against 1e-4 and saves a quarter of the run
-.option method=gear reltol=3e-4 rshunt=1e12 gmin={GMIN}
+* reltol 1e-3 moved the balance by 7e-5 of X against 3e-4 at typical and saves a third of the run
+.option method=gear reltol=1e-3 rshunt=1e12 gmin={GMIN}
 
-* supplies, bias and core
+* supplies
 vdda vdda 0 {{vdd}}
 vddd vddd 0 {{vdd_logic}}
-xbias vdda 0 vdda vbp vbpc vbn vbnc vcm bias
-xcore vdda 0 vdda vbp vbpc vbel vbeh vdum core
+
+* bias, core, DAC halves at code {code}, integrators, comparator and phases, as in the macro
+{blocks}
+cdout dout 0 10f
 
 * clock at the phase generator, high in phase 1, and the precharge
 vclk clk_src 0 pulse(0 {{vdd}} {first:.9g} 3n 3n {half - 3e-9:.9g} {PERIOD:.9g})
@@ -436,7 +534,6 @@ vpre pre_src 0 pwl(0 {{vdd}} {first - 0.5e-6:.9g} {{vdd}} {first - 0.5e-6 + 3e-9
 rpre pre_src pre 1k
 rclk clk_src clk_h 1k
 cclk clk_h 0 20f
-xphases vdda 0 clk_h ph1 ph1d ph2 ph2d strobe phases
 
 * latched controls: resets end and the feedback group joins with the first fine cycle
 vrst1 rst1_src 0 {edges([fine], "{vdd}", True)}
@@ -447,29 +544,20 @@ rrst1 rst1_src rst1_q 1k
 rrst2 rst2_src rst2_q 1k
 rfine fine_src fine_q 1k
 rfineb fineb_src fine_qb 1k
-vguard guard_q 0 0
-vguardb guard_qb 0 {{vdd}}
 {controls}
 
-* DAC halves at code {code}, integrators and comparator
-xdacp vbel 0 vbel vbeh vdum 0 sump c4_q c3_q c2_q c1_q c0_q c4_qb c3_qb c2_qb c1_qb c0_qb
-+ guard_q guard_qb fine_q fine_qb bsd bsdb ph1d ph2d dachalf
-xdacn 0 vbel vbeh vbel vdum 0 sumn c4_q c3_q c2_q c1_q c0_q c4_qb c3_qb c2_qb c1_qb c0_qb
-+ guard_q guard_qb fine_q fine_qb bsd bsdb ph1d ph2d dachalf
-xint1 vdda 0 sump sumn y1p y1n ph1 ph2 ph2d rst1_q vbn vbnc vbp vbpc vcm pre integrator1
-xint2 vdda 0 y1p y1n y2p y2n ph1 ph2 rst2_q vbn vbnc vbp vbpc vcm pre integrator2
-xcmp vdda vddd 0 y1p y1n cm2p cm2n strobe ph1 ph2 bsd bsdb dout comparator
-ecmp cmp_cm 0 vcm 0 1
-rcmp_p cmp_cm cm2p 1k
-rcmp_n cmp_cm cm2n 1k
-cdout dout 0 10f
+* forced decisions of the feedback group: {''.join(str(d) for d in feedback)}
+vbsd bsd_src 0 {edges(moves, "{vdd}", bool(feedback[0]))}
+vbsdb bsdb_src 0 {edges(moves, "{vdd}", not feedback[0])}
+rbsd bsd_src bsd 1k
+rbsdb bsdb_src bsdb 1k
 
 * wire loads of the macro
 {wires}
 
 .control
 set num_threads=1
-save y1p y1n y2p y2n bsd
+save y1p y1n y2p y2n
 tran {step:.3g} {first + periods * PERIOD:.9g}
 let y1d = v(y1p) - v(y1n)
 let y2d = v(y2p) - v(y2n)
@@ -479,21 +567,8 @@ let y2d = v(y2p) - v(y2n)
 """
 
 
-def loop_names(cycles=LOOP_CYCLES):
-    return [f"{kind}_{n}" for n in range(LOOP_RESETS + cycles) for kind in ("y1", "y2", "bsd")]
-
-
-def decisions(levels, vdd):
-    """Feedback decisions from the BSD line's levels in phase 2."""
-    result = []
-    for level in levels:
-        if level > 0.8 * vdd:
-            result.append(1)
-        elif level < 0.2 * vdd:
-            result.append(0)
-        else:
-            raise SimulationError(f"BSD at {level:.3g} V is no decision at {vdd:g} V")
-    return result
+def loop_names(periods):
+    return [f"{kind}_{n}" for n in range(periods) for kind in ("y1", "y2")]
 
 
 def fit_first(y1, feedback):
@@ -507,6 +582,8 @@ def fit_first(y1, feedback):
     feedback = np.asarray(feedback, dtype=float)
     if len(y1) != len(feedback) or len(y1) < 4:
         raise SimulationError("integrator 1 fit needs four or more cycles with a decision each")
+    if not np.all(np.isfinite(y1)):
+        raise SimulationError("integrator 1 fit got a value that is not a number")
     if feedback[1:].min() == feedback[1:].max():
         raise SimulationError("integrator 1 fit needs both decisions among the cycles")
     rows = np.column_stack([np.ones(len(y1) - 1), -feedback[1:], -y1[:-1]])
@@ -531,39 +608,51 @@ def fit_second(y1, y2):
     return float(a2), float(-product / a2)
 
 
-def split_drift(drift, step, code, vbel, vbeh, feedback_ratio):
+def split_drift(drift, step, units, vbe_sum, dvbe_sum, feedback_ratio):
     """step_gain and offset_v of integrator 1 from the fitted drift and feedback step.
 
-    The feedback group moves 2 * feedback_ratio * dVbe per decision, so its
-    step gives the gain; the offset is then the DAC input that leaves no drift.
+    Each period integrates step_gain * (VBE_A + VBE_B - k * (dVbe_A + dVbe_B)
+    - offset_v), where k counts the selected units. The feedback group adds
+    2 * feedback_ratio units, so its step gives the gain, and the offset is
+    then the input that leaves no drift at the bench's own units.
     """
-    dvbe = vbeh - vbel
-    if not (dvbe > 0 and feedback_ratio > 0 and step > 0):
-        raise SimulationError(f"no gain from dVbe {dvbe:.4g} V, feedback ratio {feedback_ratio:.4g}, step {step:.4g} V")
-    step_gain = step / (2 * feedback_ratio * dvbe)
-    return step_gain, vbel - code * dvbe - drift / step_gain
+    if not (dvbe_sum > 0 and feedback_ratio > 0 and step > 0):
+        raise SimulationError(f"no gain from dVbe sum {dvbe_sum:.4g} V, feedback ratio {feedback_ratio:.4g}, "
+                              f"step {step:.4g} V")
+    step_gain = step / (2 * feedback_ratio * dvbe_sum)
+    return step_gain, vbe_sum - units * dvbe_sum - drift / step_gain
 
 
-def measure_loop(header, netlist, folder, vbel, vbeh, vdd):
-    """Fine-cycle figures at the corner's temperature; x_balance gives the direct X shift."""
-    dvbe = vbeh - vbel
-    x_op = vbel / dvbe
-    code = low_code(x_op)
-    print(f"parameters: fine cycles at k_lo = {code}, {LOOP_CYCLES} cycles", flush=True)
-    log, cpu = run(loop_deck(header, netlist, code), folder, "loop")
-    found = values(log, loop_names())
-    periods = range(LOOP_RESETS + LOOP_CYCLES)
-    y1 = [found[f"y1_{n}"] for n in periods]
-    y2 = [found[f"y2_{n}"] for n in periods]
-    feedback = decisions([found[f"bsd_{n}"] for n in periods], vdd)
+def measure_loop(header, netlist, folder, x_op):
+    """y1, y2 and the forced feedback of each period at the corner's temperature."""
+    code, guard, feedback = loop_setting(x_op)
+    pattern = "".join(str(d) for d in feedback)
+    print(f"parameters: fine cycles at code {code}{' and the guard unit' if guard else ''}, "
+          f"feedback forced to {pattern}", flush=True)
+    log, cpu = run(loop_deck(header, netlist, code, guard, feedback), folder, "loop")
+    found = values(log, loop_names(len(feedback)))
+    y1 = [found[f"y1_{n}"] for n in range(len(feedback))]
+    y2 = [found[f"y2_{n}"] for n in range(len(feedback))]
+    return dict(code=code, guard=guard, feedback=feedback, y1=y1, y2=y2), cpu
 
+
+def integrators(loop, otas, dac, vbe_sum, dvbe_sum, x_op):
+    """Integrator parameters and the balance X from the fine cycles."""
     # Fit from the second fine cycle on, because RST1 and RST2 fall in the first
     first = LOOP_RESETS
-    drift, step, leak = fit_first(y1[first:], feedback[first:])
-    a2, offset2 = fit_second(y1[first:], y2[first:])
-    return dict(code=code, x_op=x_op, dvbe=dvbe, vbel=vbel, drift=drift, step=step, leak=leak,
-                y1_reset=y1[first - 1], y2_reset=y2[first - 1], a2=a2, offset2=offset2,
-                y1=y1, y2=y2, feedback=feedback, x_balance=code + 2 * drift / step), cpu
+    drift, step, leak = fit_first(loop["y1"][first:], loop["feedback"][first:])
+    a2, offset2 = fit_second(loop["y1"][first:], loop["y2"][first:])
+    units = dac_units(loop["code"], loop["guard"], dac)
+    step_gain, offset = split_drift(drift, step, units, vbe_sum, dvbe_sum, dac["feedback_ratio"])
+
+    # The reset period integrates once without feedback; what it adds beyond that step is left by the reset
+    reset = loop["y1"][first - 1] - step_gain * (vbe_sum - units * dvbe_sum)
+    balance = units + 2 * dac["feedback_ratio"] * drift / step
+    first_integrator = dict(gain=otas["ota1"]["gain"], step_gain=step_gain, offset_v=offset, leak=leak,
+                            swing_v=otas["ota1"]["swing_v"], reset_v=reset)
+    second_integrator = dict(gain=otas["ota2"]["gain"], a2=a2, offset_v=offset2,
+                             swing_v=otas["ota2"]["swing_v"], reset_v=loop["y2"][first - 1])
+    return first_integrator, second_integrator, dict(x_balance=balance, x_shift=balance - x_op)
 
 
 def measure(header, netlist, folder, temps=None):
@@ -571,65 +660,59 @@ def measure(header, netlist, folder, temps=None):
 
     Keys follow the model's parameters, in SI units:
 
+    core: VBE of QA and QB at I and 5I over temperature, from the operating
+    points with SWAP low (state A) and high (state B).
     integrator1.step_gain and offset_v: y1 moves by
-    step_gain * (VBEL - k * dVbe - offset_v) per period, where k counts the
-    selected units (feedback group included, at dac.feedback_ratio) and
-    VBEL and dVbe are the core's DC values. offset_v therefore holds
-    everything that moves the balance point of the fine cycles away from the
-    core's operating point: the OTA's offset residue, charge injection, the
-    kick of the comparator's and integrator 2's input switches on y1 while
-    Cint1 is still connected, and leakage, at the corner's temperature.
+    step_gain * (VBE_A + VBE_B - k * (dVbe_A + dVbe_B) - offset_v) per
+    period, where k counts the selected units (each group at its measured
+    ratio, the feedback group at dac.feedback_ratio) and the VBE and dVbe
+    are the core's DC values. offset_v therefore holds everything that moves
+    the balance point of the fine cycles away from the core's operating
+    point: the OTA's offset residue, charge injection, the kick of the
+    comparator's and integrator 2's input switches on y1 while Cint1 is
+    still connected, the swap's residue, and leakage, at the corner's
+    temperature.
     integrator1.leak: y1[n] = (1 - leak) * y1[n-1] + that step.
-    integrator1.reset_v: y1 at the end of the reset period less
-    step_gain * (VBEL - k_lo * dVbe). The offset is not taken off, because
-    y1 is read before PH2 falls and at the typical corner the reset period's
-    y1 shows none of it; the reset period's own share lands in the first
-    fine cycle.
+    integrator1.reset_v: y1 at the end of the reset period less the step
+    without its offset, because y1 is read before PH2 falls and the reset
+    period's own share of the offset lands in the first fine cycle.
     integrator2.a2 and offset_v: y2 moves by a2 * (y1 - offset_v) per period.
     comparator.offset_v: the decision is 1 when y1 + y2 exceeds it.
-    extra.x_balance: the X at which the fine cycles balance, k_lo + 2 * drift
-    / feedback step, from the same run; extra.x_shift is x_balance less the
-    core's X, the shift that offset_v carries into the model.
+    extra.x_balance: the X at which the fine cycles balance, from the same
+    run; extra.x_shift is x_balance less the core's X, the shift that
+    offset_v carries into the model.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     corner = corner_settings(header)
-    temps = core_temps(TEMPS if temps is None else temps, corner["temp_c"])
+    corner_temp = float(corner["temp_c"])
+    temps = core_temps(TEMPS if temps is None else temps, corner_temp)
     result = dict(corner=corner)
     cpu = 0.0
 
-    # Core table first; the loop runs at the corner's own operating point
-    result["core"], seconds = measure_core(header, netlist, folder, temps, float(corner["temp_c"]))
-    print(f"parameters: core took {seconds:.1f} CPU seconds", flush=True)
+    # Core table first; the fine cycles run at the corner's own operating point
+    result["core"], x_op, seconds = measure_core(header, netlist, folder, temps, corner_temp, corner["vdd"])
+    print(f"parameters: core took {seconds:.1f} CPU seconds, X is {x_op:.5f} at {corner_temp:g} C", flush=True)
     cpu += seconds
-    index = temps.index(float(corner["temp_c"]))
-    vbel, vbeh = result["core"]["vbel_v"][index], result["core"]["vbeh_v"][index]
+    vbe_sum, dvbe_sum = core_sums(result["core"], corner_temp)
 
     # Block benches in turn
     benches = [("dac", lambda: measure_dac(header, netlist, folder)),
                ("otas", lambda: measure_otas(header, netlist, folder)),
-               ("loop", lambda: measure_loop(header, netlist, folder, vbel, vbeh, corner["vdd"])),
+               ("loop", lambda: measure_loop(header, netlist, folder, x_op)),
                ("comparator", lambda: measure_comparator(header, netlist, folder))]
     figures = {}
     for name, bench in benches:
         figures[name], seconds = bench()
         print(f"parameters: {name} took {seconds:.1f} CPU seconds", flush=True)
         cpu += seconds
-    result["dac"], result["comparator"] = figures["dac"], figures["comparator"]
-    otas, loop = figures["otas"], figures["loop"]
-
-    step_gain, offset = split_drift(loop["drift"], loop["step"], loop["code"], vbel, vbeh,
-                                    result["dac"]["feedback_ratio"])
-    # The reset period integrates once without feedback; what it adds beyond that step is left by the reset
-    reset = loop["y1_reset"] - step_gain * (vbel - loop["code"] * (vbeh - vbel))
-    result["integrator1"] = dict(gain=otas["ota1"]["gain"], step_gain=step_gain, offset_v=offset,
-                                 leak=loop["leak"], swing_v=otas["ota1"]["swing_v"], reset_v=reset)
-    result["integrator2"] = dict(gain=otas["ota2"]["gain"], a2=loop["a2"], offset_v=loop["offset2"],
-                                 swing_v=otas["ota2"]["swing_v"], reset_v=loop["y2_reset"])
-    result["extra"] = dict(x_balance=loop["x_balance"], x_shift=loop["x_balance"] - loop["x_op"])
+    result["dac"], result["comparator"], result["loop"] = figures["dac"], figures["comparator"], figures["loop"]
+    result["integrator1"], result["integrator2"], result["extra"] = integrators(
+        figures["loop"], figures["otas"], figures["dac"], vbe_sum, dvbe_sum, x_op)
 
     (folder / "parameters.json").write_text(json.dumps(result, indent=1) + "\n")
-    print(f"parameters: X balances at {loop['x_balance']:.5f} against {loop['x_op']:.5f} from the core", flush=True)
+    print(f"parameters: X balances at {result['extra']['x_balance']:.5f} against {x_op:.5f} from the core",
+          flush=True)
     print(f"parameters: {cpu:.1f} CPU seconds in ngspice", flush=True)
     return result
 

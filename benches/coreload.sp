@@ -8,7 +8,7 @@ cen en 0 200f
 
 * bias and core
 xbias vdda 0 en vbp vbpc vbn vbnc vcm bias
-xcore vdda 0 en vbp vbpc vbel vbeh vdum core
+xcore vdda 0 en swap vbp vbpc vbel vbeh vdum core
 
 * phases: rest in phase 2, then the first trial's phase 1 from 40 us to 42.5 us
 vph1d ph1d_src 0 pwl(0 0 40.06u 0 40.065u {vdd} 42.52u {vdd} 42.525u 0)
@@ -19,6 +19,14 @@ vc4 c4_src 0 pwl(0 0 40.04u 0 40.045u {vdd})
 rc4 c4_src c4 1k
 vc4b c4b_src 0 pwl(0 {vdd} 40.04u {vdd} 40.045u 0)
 rc4b c4b_src c4b 1k
+
+* SWAP driven as in the macro, so that the sample holds the swap's transient
+* with the DAC load: high through the rest, low from after PH2D falls until
+* after PH1D falls. The deck runs without mismatch, so QA and QB are alike and
+* the static values of state B stand for state A.
+vswap swap_src 0 pwl(0 {vdd} 40.045u {vdd} 40.05u 0 42.535u 0 42.54u {vdd})
+rswap swap_src swap 1k
+cswap swap 0 30f
 
 * both DAC halves, summing nodes held by a stand-in for the integrator's auto-zero
 vtop top 0 1.2

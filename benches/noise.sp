@@ -3,7 +3,12 @@
 * supply, bias and core enabled
 vdda vdda 0 {vdd}
 xbias vdda 0 vdda vbp vbpc vbn vbnc vcm bias
-xcore vdda 0 vdda vbp vbpc vbel vbeh vdum core
+xcore vdda 0 vdda swap vbp vbpc vbel vbeh vdum core
+
+* SWAP is static and set for each sampling instant as the phase generator holds
+* it there, low (state A) through phase 1 and high (state B) through phase 2,
+* because .noise works about one operating point
+vswap swap 0 0
 
 * phase lines, set for each sampling instant below
 vph1 ph1 0 {vdd} ac 1
@@ -78,13 +83,25 @@ cschk schk 0 1p
 .control
 set num_threads=1
 
-* core operating point and the code that samples it
+* core operating points in state A and state B
 op
-let vbel_op = v(vbel)
-let dvbe_op = v(vbeh) - v(vbel)
+let vbel_a = v(vbel)
+let vbeh_a = v(vbeh)
+let vhigh = v(vdda)
+set vbel_a = "$&vbel_a"
+set vbeh_a = "$&vbeh_a"
+set vhigh = "$&vhigh"
+alter vswap dc = $vhigh
+op
+let vbel_a = $vbel_a
+let vbeh_a = $vbeh_a
+let vhigh = $vhigh
+
+* X of the swapped pair and the code that samples it
+let vbel_op = (vbel_a + v(vbel)) / 2
+let dvbe_op = (vbeh_a + v(vbeh)) / 2 - vbel_op
 let x_op = vbel_op / dvbe_op
 let tk = v(tkelvin)
-let vhigh = v(vdda)
 let kunits = floor(x_op + 0.5)
 if kunits gt 31
   let kunits = 31
@@ -122,7 +139,6 @@ set dvbe_op = "$&dvbe_op"
 set x_op = "$&x_op"
 set tk = "$&tk"
 set kunits = "$&kunits"
-set vhigh = "$&vhigh"
 
 * ngspice has no periodic noise analysis, so each sampling instant is a .noise
 * run with the switches held as they are when it opens. Auto-zero and the double
@@ -131,7 +147,8 @@ set vhigh = "$&vhigh"
 * is integrated to 1 GHz and to 10 GHz to show that the charge does not follow
 * the upper limit.
 
-* end of phase 1: PH1 opens with PH1D still high
+* end of phase 1: PH1 opens with PH1D still high, state A
+alter vswap dc = 0
 noise v(q1) vph1 dec 20 20k 1e9
 let q1_low = onoise_total
 set q1_low = "$&q1_low"
@@ -145,6 +162,7 @@ alter vph1 dc = 0
 alter vph1d dc = 0
 alter vph2 dc = $vhigh
 alter vph2d dc = $vhigh
+alter vswap dc = $vhigh
 noise v(q2) vph1 dec 20 20k 1e9
 let q2_low = onoise_total
 set q2_low = "$&q2_low"
@@ -157,6 +175,7 @@ alter vph1 dc = $vhigh
 alter vph1d dc = $vhigh
 alter vph2 dc = 0
 alter vph2d dc = 0
+alter vswap dc = 0
 noise v(vbel) vph1 dec 20 20k 1e10
 let vbel_n = onoise_total
 set vbel_n = "$&vbel_n"

@@ -6,9 +6,10 @@ vrep vrep 0 pwl(0 0 100u {vdd})
 ren vdda en 1k
 cen en 0 200f
 
-* device under test
+* device under test, resting in state B (SWAP high) as it does while the clock
+* is held low, so SWAP follows the supply
 xbias vdda 0 en vbp vbpc vbn vbnc vcm bias
-xcore vdda 0 en vbp vbpc vbel vbeh vdum core
+xcore vdda 0 en vdda vbp vbpc vbel vbeh vdum core
 
 * static DAC and bias-line load
 xcl vbel 0 cap_cmim w=14.14e-6 l=14.14e-6 m=1
@@ -24,9 +25,14 @@ xccm vcm 0 cap_cmim w=18.26e-6 l=18.26e-6 m=1
 xrp rp1 vbp vrep vrep sg13_hv_pmos w=4u l=2u ng=1 m=1
 xrpc rp2 vbpc rp1 vrep sg13_hv_pmos w=4u l=1u ng=1 m=1
 virep rp2 rq 0
-xrq rq rq 0 0 npn13G2 Nx=1
+* Self-heating is off, as in the core. With it on, the replica's thermal node
+* met NaN in the operating point at zero current and -40 C.
+xrq rq rq 0 0 npn13G2 Nx=1 selft=0
 
-.option method=gear reltol=1e-4
+* Give every node a path to ground and raise gmin to the conversion's value.
+* Without them the power-down operating point stopped on QA, whose node has
+* no current then, at the slow corner at -40 C and at typical at 27 C.
+.option method=gear reltol=1e-4 gmin=1e-11 rshunt=1e12
 .control
 set num_threads=1
 save v(vbel) v(vbeh) v(vcm) i(virep) i(vdda)
@@ -70,9 +76,9 @@ if vbelf < 0.3
   let vbe_settle = window
 end
 
-* report
+* report, X of state B alone
 let dvbe = (vbehf - vbelf) * 1e3
-let xop = vbelf / (vbehf - vbelf)
+let xb = vbelf / (vbehf - vbelf)
 let iunitua = iunitf * 1e6
 let iddua = iddf * 1e6
 let vcmf = v(vcm)[last]
@@ -80,8 +86,8 @@ echo "bias_settle_us = $&bias_settle"
 echo "vbe_settle_us = $&vbe_settle"
 echo "vbel_v = $&vbelf"
 echo "vbeh_v = $&vbehf"
-echo "dvbe_mv = $&dvbe"
-echo "x_op = $&xop"
+echo "dvbe_state_b_mv = $&dvbe"
+echo "x_state_b = $&xb"
 echo "iunit_ua = $&iunitua"
 echo "idd_ua = $&iddua"
 echo "vcm_v = $&vcmf"

@@ -1,5 +1,8 @@
 * Ardenz clock phases with their real loads, and control latch timing
-.option method=gear reltol=1e-4
+* Give every node a path to ground. Without it the supply ramp stopped with
+* "timestep too small" on vcm, at ff_cold or at slow depending on how the SWAP
+* load was drawn.
+.option method=gear reltol=1e-4 rshunt=1e12
 
 * Supplies and bench stand-ins ramp up from zero, so the operating point is
 * trivial at every corner.
@@ -67,7 +70,7 @@ XLU_C1 vdda vddd 0 ctlb c1_h c1_hb levelup
 XLU_C0 vdda vddd 0 ctl c0_h c0_hb levelup
 XLU_GUARD vdda vddd 0 ctlb guard_h guard_hb levelup
 XLU_FINE vdda vddd 0 ctl fine_h fine_hb levelup
-XPHASES vddph 0 clk_h ph1 ph1d ph2 ph2d strobe phases
+XPHASES vddph 0 clk_h ph1 ph1d ph2 ph2d strobe swap phases
 
 * the cells that the phase lines drive
 XPL_RST1 vdda 0 rst1_h rst1_hb ph1 rst1_q rst1_qb phlatch
@@ -97,6 +100,14 @@ XBDOUT doutbuf dout vddd 0 sg13g2_buf_1
 XLOAD_PH1 vcm ph1 vcm 0 sg13_hv_nmos w=3.9u l=0.45u
 XLOAD_PH2 vcm ph2 vcm 0 sg13_hv_nmos w=3.0u l=0.45u
 XLOAD_PH2D vcm ph2d vcm 0 sg13_hv_nmos w=0.3u l=0.45u
+
+* SWAP comes from the phase generator, as in the macro, and drives only the
+* core's input gates. They stand in for the core, sized as in the cell, with
+* source and drain on their rails.
+XLOAD_SWAP_P1 vdda swap vdda vdda sg13_hv_pmos w=0.5u l=1u
+XLOAD_SWAP_N1 0 swap 0 0 sg13_hv_nmos w=0.5u l=1u
+XLOAD_SWAP_P2 vdda swap vdda vdda sg13_hv_pmos w=0.5u l=2u
+XLOAD_SWAP_N2 0 swap 0 0 sg13_hv_nmos w=0.5u l=4u
 Rsump sump vcm 1meg
 Rsumn sumn vcm 1meg
 
@@ -112,29 +123,32 @@ cw_ph1d ph1d 0 120f
 cw_ph2d ph2d 0 113f
 cw_bsd bsd 0 40f
 cw_bsdb bsdb 0 40f
+cw_swap swap 0 30f
 
 .control
 set num_threads=1
-save half halfl clka clk_h ph1 ph1d ph2 ph2d strobe
+save half halfl clka clk_h ph1 ph1d ph2 ph2d strobe swap
 + rst1_q rst2_q c4_q c3_q c2_q c1_q c0_q guard_q fine_q i(vddph)
 tran 20n 8.6u
 let h = v(half)[0]
 let hl = v(halfl)[0]
 set wr_singlescale
 set wr_vecnames
-wrdata phases.txt v(ph1) v(ph1d) v(ph2) v(ph2d) v(strobe)
+wrdata phases.txt v(ph1) v(ph1d) v(ph2) v(ph2d) v(strobe) v(swap)
 
 * end of phase 2 at 8 us
 meas tran a_ph2 when v(ph2)=$&h fall=1 from=7.9u
 meas tran a_str when v(strobe)=$&h rise=1 from=7.9u
 meas tran a_ph2d when v(ph2d)=$&h fall=1 from=7.9u
 meas tran a_ph1 when v(ph1)=$&h rise=1 from=7.9u
+meas tran a_swap when v(swap)=$&h fall=1 from=7.9u
 meas tran a_ph1d when v(ph1d)=$&h rise=1 from=7.9u
 
 * end of phase 1 at 5.5 us
 meas tran b_ph1 when v(ph1)=$&h fall=1 from=5.4u
 meas tran b_ph1d when v(ph1d)=$&h fall=1 from=5.4u
 meas tran b_ph2 when v(ph2)=$&h rise=1 from=5.4u
+meas tran b_swap when v(swap)=$&h rise=1 from=5.4u
 meas tran b_ph2d when v(ph2d)=$&h rise=1 from=5.4u
 
 * every latched control changes once after 8 us
@@ -162,8 +176,8 @@ meas tran lf_in when v(clka)=$&hl fall=1 from=5.4u
 meas tran lf_out when v(clk_h)=$&h fall=1 from=5.4u
 
 * report only when every crossing was found
-let crossings = length(a_ph2) * length(a_str) * length(a_ph2d) * length(a_ph1) * length(a_ph1d)
-let crossings = crossings * length(b_ph1) * length(b_ph1d) * length(b_ph2) * length(b_ph2d)
+let crossings = length(a_ph2) * length(a_str) * length(a_ph2d) * length(a_ph1) * length(a_swap) * length(a_ph1d)
+let crossings = crossings * length(b_ph1) * length(b_ph1d) * length(b_ph2) * length(b_swap) * length(b_ph2d)
 let crossings = crossings * length(lr_in) * length(lr_out) * length(lf_in) * length(lf_out)
 let crossings = crossings * length(phases_avg)
 if crossings = 0
@@ -174,13 +188,17 @@ if found = 1
   let end2_ph2_strobe_ns = 1e9 * (a_str - a_ph2)
   let end2_strobe_ph2d_ns = 1e9 * (a_ph2d - a_str)
   let end2_ph2d_ph1_ns = 1e9 * (a_ph1 - a_ph2d)
-  let end2_ph1_ph1d_ns = 1e9 * (a_ph1d - a_ph1)
+  let end2_ph1_swap_ns = 1e9 * (a_swap - a_ph1)
+  let end2_swap_ph1d_ns = 1e9 * (a_ph1d - a_swap)
   let end1_ph1_ph1d_ns = 1e9 * (b_ph1d - b_ph1)
   let end1_ph1d_ph2_ns = 1e9 * (b_ph2 - b_ph1d)
-  let end1_ph2_ph2d_ns = 1e9 * (b_ph2d - b_ph2)
+  let end1_ph2_swap_ns = 1e9 * (b_swap - b_ph2)
+  let end1_swap_ph2d_ns = 1e9 * (b_ph2d - b_swap)
   let end2_sequence_ns = 1e9 * (a_ph1d - a_ph2)
   let end1_sequence_ns = 1e9 * (b_ph2d - b_ph1)
-  let min_gap_ns = min(min(min(end2_ph2_strobe_ns, end2_strobe_ph2d_ns), min(end2_ph2d_ph1_ns, end2_ph1_ph1d_ns)), min(min(end1_ph1_ph1d_ns, end1_ph1d_ph2_ns), end1_ph2_ph2d_ns))
+  let min_gap_ns = min(min(end2_ph2_strobe_ns, end2_strobe_ph2d_ns), min(end2_ph2d_ph1_ns, end2_ph1_swap_ns))
+  let min_gap_ns = min(min(min_gap_ns, end2_swap_ph1d_ns), min(end1_ph1_ph1d_ns, end1_ph1d_ph2_ns))
+  let min_gap_ns = min(min_gap_ns, min(end1_ph2_swap_ns, end1_swap_ph2d_ns))
   let sequence_ns = max(end2_sequence_ns, end1_sequence_ns)
   let ph2d_to_q_ns = 1e9 * q_early
   let q_to_ph1d_ns = -1e9 * q_late
@@ -189,10 +207,12 @@ if found = 1
   echo "end2_ph2_strobe_ns = $&end2_ph2_strobe_ns"
   echo "end2_strobe_ph2d_ns = $&end2_strobe_ph2d_ns"
   echo "end2_ph2d_ph1_ns = $&end2_ph2d_ph1_ns"
-  echo "end2_ph1_ph1d_ns = $&end2_ph1_ph1d_ns"
+  echo "end2_ph1_swap_ns = $&end2_ph1_swap_ns"
+  echo "end2_swap_ph1d_ns = $&end2_swap_ph1d_ns"
   echo "end1_ph1_ph1d_ns = $&end1_ph1_ph1d_ns"
   echo "end1_ph1d_ph2_ns = $&end1_ph1d_ph2_ns"
-  echo "end1_ph2_ph2d_ns = $&end1_ph2_ph2d_ns"
+  echo "end1_ph2_swap_ns = $&end1_ph2_swap_ns"
+  echo "end1_swap_ph2d_ns = $&end1_swap_ph2d_ns"
   echo "end2_sequence_ns = $&end2_sequence_ns"
   echo "end1_sequence_ns = $&end1_sequence_ns"
   echo "min_gap_ns = $&min_gap_ns"

@@ -12,6 +12,7 @@ C {opin.sym} -400 -360 0 0 {name=p5 lab=PH1D}
 C {opin.sym} -400 -320 0 0 {name=p6 lab=PH2}
 C {opin.sym} -400 -280 0 0 {name=p7 lab=PH2D}
 C {opin.sym} -400 -240 0 0 {name=p8 lab=STROBE}
+C {opin.sym} -400 -200 0 0 {name=p9 lab=SWAP}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MPCB w=1u l=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {fast, CLKB must fall before PH2B rises} 40 40 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDDA}
@@ -192,3 +193,47 @@ C {lab_pin.sym} 220 1370 0 0 {name=l117 lab=PH1D}
 C {lab_pin.sym} 180 1400 0 0 {name=l118 lab=PH1B}
 C {lab_pin.sym} 220 1430 0 0 {name=l119 lab=VSS}
 C {lab_pin.sym} 220 1400 0 0 {name=l120 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1600 0 0 {name=MPW1 w=1u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {SWAP latch: PH2 sets, PH1 clears} 40 1640 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 1570 0 0 {name=l201 lab=VDDA}
+C {lab_pin.sym} -20 1600 0 0 {name=l202 lab=PH2}
+C {lab_pin.sym} 20 1630 0 0 {name=l203 lab=WX1}
+C {lab_pin.sym} 20 1600 0 0 {name=l204 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 1600 0 0 {name=MPW2 w=1u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 1570 0 0 {name=l205 lab=WX1}
+C {lab_pin.sym} 180 1600 0 0 {name=l206 lab=SWAP}
+C {lab_pin.sym} 220 1630 0 0 {name=l207 lab=SWAPB}
+C {lab_pin.sym} 220 1600 0 0 {name=l208 lab=VDDA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1600 0 0 {name=MNW1 w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1570 0 0 {name=l209 lab=SWAPB}
+C {lab_pin.sym} 380 1600 0 0 {name=l210 lab=PH2}
+C {lab_pin.sym} 420 1630 0 0 {name=l211 lab=VSS}
+C {lab_pin.sym} 420 1600 0 0 {name=l212 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1600 0 0 {name=MNW2 w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1570 0 0 {name=l213 lab=SWAPB}
+C {lab_pin.sym} 580 1600 0 0 {name=l214 lab=SWAP}
+C {lab_pin.sym} 620 1630 0 0 {name=l215 lab=VSS}
+C {lab_pin.sym} 620 1600 0 0 {name=l216 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1800 0 0 {name=MPW3 w=1u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1770 0 0 {name=l217 lab=VDDA}
+C {lab_pin.sym} -20 1800 0 0 {name=l218 lab=PH1}
+C {lab_pin.sym} 20 1830 0 0 {name=l219 lab=WX2}
+C {lab_pin.sym} 20 1800 0 0 {name=l220 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 1800 0 0 {name=MPW4 w=1u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 1770 0 0 {name=l221 lab=WX2}
+C {lab_pin.sym} 180 1800 0 0 {name=l222 lab=SWAPB}
+C {lab_pin.sym} 220 1830 0 0 {name=l223 lab=SWAP}
+C {lab_pin.sym} 220 1800 0 0 {name=l224 lab=VDDA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1800 0 0 {name=MNW3 w=0.5u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {weak, SWAP falls midway between PH1 and PH1D} 440 1840 0 0 0.15 0.15 {}
+C {lab_pin.sym} 420 1770 0 0 {name=l225 lab=SWAP}
+C {lab_pin.sym} 380 1800 0 0 {name=l226 lab=PH1}
+C {lab_pin.sym} 420 1830 0 0 {name=l227 lab=VSS}
+C {lab_pin.sym} 420 1800 0 0 {name=l228 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1800 0 0 {name=MNW4 w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1770 0 0 {name=l229 lab=SWAP}
+C {lab_pin.sym} 580 1800 0 0 {name=l230 lab=SWAPB}
+C {lab_pin.sym} 620 1830 0 0 {name=l231 lab=VSS}
+C {lab_pin.sym} 620 1800 0 0 {name=l232 lab=VSS}
+T {SWAP moves only while every DAC plate floats: it rises behind PH2 and falls
+behind PH1, and rests high while the clock is held low.} 0 1950 0 0 0.15 0.15 {}

@@ -245,3 +245,107 @@ benches and one whole CI run. These rows carry its cases.
        comparator: comparator 2.57 mV worst, total 10.9 mV. Whole
        conversions at typical, slow and fast with it: x_error −0.00638,
        −0.00495 and −0.00737. The CI run named in the README repeats both.
+
+Review of the third landing and of the pair swap
+------------------------------------------------
+
+The third landing was read again as a design review, and the change that it
+called for, the swap of the bipolar pair at every phase, was then reviewed
+against the netlists. These rows carry both sets of cases. The runs by hand
+named here were made on 2026-12-20 with this landing's circuit (schematic
+netlists); the README's results table gives the CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The kit draws each npn13G2's emitter area with a 10% (1σ) spread
+       whatever its Nx, so a fixed pair spread X at −40 C by 8.4% over the
+       fixed seeds and left 1.66 C of the 2.0 C after the two-point trim.
+     - serious
+     - QA and QB swap their currents at every phase, so every ΔVbe that the
+       DAC samples comes from one transistor at both currents. X of the
+       core's operating point is (VBE_A + VBE_B)/(ΔVbe_A + ΔVbe_B).
+     - Project row mismatch_budget (model bench, 30 seeds, ±0.5 C) and the
+       stretch row one_point_error_mismatch. ``make mismatch`` converts
+       seeds 8, 24 and 26 on transistors (``doc/conversions.rst``).
+   * - W2
+     - The core-ratio fault ended as an error at the slow corner, because
+       the parameter bench needed the fine loop to balance and a core beyond
+       code 31 gave it one decision only.
+     - serious
+     - The fine-cycle bench forces every feedback decision and fits
+       integrator 1's drift at two codes (the feedback group off and on), so
+       it needs no balance. The model converts an out-of-range core as the
+       macro would, with the SAR at code 31 and the fine loop overloaded,
+       and prints its error.
+     - The fault ``core_source_ratio`` at every corner. By hand on a patched
+       copy: 6.92, 7.18 and 7.28 C at typical, slow and fast, with X about 34
+       at −40 C.
+   * - W3
+     - The model read X 0.0053 above the transistors at the slow corner,
+       with no cause found.
+     - minor
+     - One recorded attempt (``doc/failures.rst``): settling of integrator
+       1's common mode and of the core after the wake-up wait moved the
+       fine-cycle bench's shift by at most 0.0005, so it is not the cause.
+       Nothing new is carried into the model. Still open, inside the 0.01
+       limit.
+     - x_difference of convert at slow: +0.00525 by hand with the swapped
+       core.
+   * - W4
+     - Whole conversions with mismatch compared two dies, because ngspice
+       draws mismatch in expansion order and the convert deck expanded the
+       logic's buffers and the level shifters before the core.
+     - serious
+     - The bias and the core come first in the macro, and the macro comes
+       first in the convert deck. The convert bench compares the core at the
+       end of the wake-up wait with its operating point in state B and fails
+       beyond 0.5 mV. The conversion and the operating point run with
+       ``gmin=1e-11`` and ``rshunt=1e12`` at every corner.
+     - ``wait_offset_mv`` of convert (0.080, 0.224 and 0.003 mV at typical,
+       slow and fast by hand) and ``make mismatch``.
+   * - W5
+     - One mismatch sample steps by about 0.15 C where k_lo changes, the
+       sub-range discontinuity that capacitor-DAC mismatch causes.
+     - minor
+     - Not fixed. Dynamic element matching of the DAC units, as in the
+       thesis on the combined capacitance and temperature converter (section
+       on dynamic element matching), is left for a later mode, because the
+       step is well inside the limits.
+     - The datasheet's temperature-error plot over the mismatch samples.
+   * - SW1
+     - SWAP taken from PH2D would move on the edge that ends Φ2, racing the
+       DAC's Φ2 switches and Cint1's output switch by under 1 ns.
+     - serious
+     - SWAP comes from a latch in the phase generator that PH2 sets and PH1
+       clears, so it moves only while every plate floats. Its pull-down is
+       weak, so it falls between PH1 and PH1D.
+     - The phase-edge check of convert, which includes SWAP and fails on
+       any edge out of order, at every corner. The timing bench at the nine
+       corners of ``doc/crossed.rst``.
+   * - SW2
+     - The swap-settling budget was 14 times too loose, because the
+       residues of VBEL and VBEH add, weighted by k + 1 and k.
+     - minor
+     - Project row swap_settling, 0.7 uV at every sampling instant with the
+       DAC's heaviest load and the swap running, at every corner. The core's
+       unit sources carry 2 uA, because at 1 uA VBEL missed by 6.7 uV at
+       slow (``doc/failures.rst``).
+     - The swap bench: 0, 0.1 and 0 uV at typical, slow and fast on the
+       short deck by hand.
+   * - SW3
+     - Each transistor's own node would swing by ΔVbe in under 1 ns at every
+       swap, where the simulator already stopped on the npn13G2.
+     - minor
+     - 0.2 pF on each transistor's node, steering gates that rise in about
+       15 ns, and the short deck at the three corners before anything else
+       was built.
+     - The short deck's runs in ``doc/failures.rst``, and the conversions
+       at every corner.

@@ -315,3 +315,90 @@ and Icarus's ``$isunknown`` gave wrong results on a concatenation inside a
 task. The count was corrected, so the bench now expects 147 periods, and it
 tests for unknown bits by an XOR reduction.
 
+
+Swapped core on the short deck
+------------------------------
+
+Before the swap went into the macro, the swapped core ran on a short deck
+(``benches/swap.sp``: bias, core, both DAC halves at their heaviest code and
+the macro's phase generator, 20 periods). The first deck started from an
+operating point with EN low. It ran at typical and fast, but at the slow
+corner the operating point failed and the transient fallback stopped with
+"timestep too small" on the core's steering gate GA. The deck now ramps VDDA
+from zero with ``uic``, as the conversion does, and it ran to its end at all
+three corners on the first try. Each transistor's own node carries 0.2 pF
+and the steering gates rise in about 15 ns, and no stop was seen there.
+
+Sampling instant of the swap-settling bench
+-------------------------------------------
+
+The first swap-settling figure took VBEL and VBEH where PH1D and PH2D cross
+mid-supply. The gate edges of 35 plate switches kick VBEL by up to 4.5 mV
+there, and the crossing time that ngspice substitutes into a ``meas`` is
+rounded to six digits, so above 100 us it moved by up to 0.5 ns and the
+figure jumped from one period to the next by 0.5 mV. The bench now reads
+both lines 1 ns before the clock edge that starts each closing sequence,
+against the same instant at the end of a 30 us phase, while every plate is
+still connected.
+
+VBEL settling after the DAC's charge at the slow corner
+-------------------------------------------------------
+
+With 1 uA unit sources, VBEL sat 6.7 uV above its settled value at every
+sampling instant at the slow corner, against the 0.7 uV of the swap_settling
+row (0.2 uV at typical, 0 at fast). In Φ2 the − half's ΔVbe units move from
+VBEH to VBEL and dump their charge there, so VBEL carries its 2 pF decoupling
+and about 5 pF of DAC units behind the diode's 36 kΩ at 0.55 uA, and it
+recovers with τ ≈ 0.3 us. The core's unit sources now carry twice the bias
+cell's unit (8 um wide) and the sense switches are 2 um wide. The short deck
+then gave 0.1 uV at slow and 0 at typical and fast, for 7 uA more supply
+current.
+
+SWAP falling on top of PH1
+--------------------------
+
+The timing bench found SWAP falling 0.2 to 1.4 ns after PH1 rises at the
+nine corners it covers, and without the core's gate load SWAP fell before
+PH1 at ff_cold. The phase-edge check would then stop the convert bench. The
+latch's pull-down on SWAP is now weak (0.5/4 um), so SWAP falls midway
+between PH1 and PH1D.
+
+Conversion stopped in the supply ramp at the slow corner
+--------------------------------------------------------
+
+With the 2 uA core the slow-corner conversion stopped at 1.31 us, in the
+VDDA ramp, with "timestep too small" on QA, as seed 26 of the fixed pair had
+stopped on QL. The conversion and the core's operating-point deck now both
+run with ``rshunt=1e12`` beside ``gmin=1e-11``, at every corner.
+
+The model's shift at the slow corner, one more attempt
+------------------------------------------------------
+
+The model still reads X about 0.005 above the transistors at the slow corner
+(+0.00525 with the swapped core, against +0.00048 at typical and 0 at fast).
+One mechanism was tried. The fine-cycle bench starts from a DC operating
+point, while the conversion's fine cycles follow five wake-up periods and
+twelve coarse periods, so integrator 1's common mode or the core might still
+be settling when the bench's eight cycles run. Five extra reset periods
+before the fine cycles moved the bench's shift from +0.0057 to +0.0062, and
+y1's common mode settles within six periods. Forty forced cycles gave
+−0.0017 over cycles 1 to 8 and −0.0020 over cycles 9 to 40 (at gmin 1e-10,
+which that run needed past an npn13G2 stall, and which alone moves the slow
+shift by about −0.002). The bias and the core from enable with a static
+load, over a whole conversion at slow and typical, stayed within 4 uV of
+their operating point from 4.3 periods on. These effects move the shift by
+at most 0.0005, so they are not the cause, and nothing new is carried into
+the model. Two leads are left. Holding SWAP static cut the bench's slow
+shift from +0.0057 to +0.0037 on the 1 uA core, and in the slow conversion
+VBEL sat 0.224 mV below its operating point at the end of the wake-up wait
+while VBEH sat only 0.042 mV below, which points at a load on VBEL rather
+than at a bias tail.
+
+Parameter benches with the swapped core
+---------------------------------------
+
+With the pair swapping, the fine-cycle deck stopped with "timestep too
+small" on QA at a Φ1 edge in trial runs at 67.5 us (reltol 1e-3) and
+137.5 us (reltol 3e-4). The standard nine-period deck passed every run at
+the corners and at the five seeds tried. gmin 1e-10 got the longer decks
+through but moves the figures, so it is not used.

@@ -15,8 +15,8 @@ module ardenz_model #(
   // Integrator 1, differential volts
   parameter real Gain1         = 1.0e15,
   parameter real Load1         = 17.5,   // assumption: summing-node capacitance over Cint1, design value
-  parameter real StepGain1     = 1.0,
-  parameter real Offset1       = 0.0,    // DAC input of zero drift per period
+  parameter real StepGain1     = 0.5,    // y1 per volt of the period's DAC input, Cs/Cint1 by design
+  parameter real Offset1       = 0.0,    // DAC input of zero drift per period, both halves
   parameter real Leak1         = 0.0,    // loss per period beyond the finite-gain pole
   parameter real Swing1        = 1.0e3,
   parameter real Reset1        = 0.0,
@@ -44,7 +44,8 @@ module ardenz_model #(
   input  logic       pre,
   input  real        vbel,
   input  real        vbeh,
-  output logic       dout
+  output logic       dout,
+  output logic       swap
 );
 
   // Controls as held by the phase latches
@@ -59,6 +60,10 @@ module ardenz_model #(
   real y2;
   real y1_sampled;
 
+  // Core outputs as phase 1 left them on the DAC plates
+  real vbel_phase1;
+  real vbeh_phase1;
+
   // Finite-gain pole of each integrator
   real pole1;
   real pole2;
@@ -69,6 +74,8 @@ module ardenz_model #(
     y1 = 0.0;
     y2 = 0.0;
     y1_sampled = 0.0;
+    vbel_phase1 = 0.0;
+    vbeh_phase1 = 0.0;
     rst1_held = 1'b0;
     rst2_held = 1'b0;
     code_held = '0;
@@ -76,6 +83,7 @@ module ardenz_model #(
     fine_held = 1'b0;
     feedback = 1'b0;
     dout = 1'b0;
+    swap = 1'b1;
   end
 
   function automatic real clip(input real value, input real limit);
@@ -86,15 +94,33 @@ module ardenz_model #(
     return value;
   endfunction
 
-  // Differential DAC input in volts, VBEL less the selected dVbe units
+  // Charge of both DAC halves over Cs, in volts, at the end of phase 2.
+  // Phase 1 (state A) puts QA on VBEL and QB on VBEH, phase 2 the other way
+  // round, so the + half's units carry QA's dVbe and the - half's QB's.
   function automatic real dac_input();
     real units;
+    real vbe_a;
+    real vbe_b;
+    real dvbe_a;
+    real dvbe_b;
     units = Ratio16 * 16.0 * code_held[4] + Ratio8 * 8.0 * code_held[3] + Ratio4 * 4.0 * code_held[2]
           + Ratio2 * 2.0 * code_held[1] + Ratio1 * code_held[0]
           + GuardRatio * 0.5 * guard_held
           + FeedbackRatio * 2.0 * (fine_held & feedback);
-    return vbel - units * (vbeh - vbel);
+    vbe_a = vbel_phase1;
+    vbe_b = vbel;
+    dvbe_a = vbeh - vbel_phase1;
+    dvbe_b = vbeh_phase1 - vbel;
+    return (vbe_a + vbe_b) - units * (dvbe_a + dvbe_b);
   endfunction
+
+  // Pair swap, set in phase 2 and cleared in phase 1, so it rests high while
+  // the clock is held low. It moves half an edge delay after CLKA, before the
+  // model samples the core.
+  always @(clka) begin
+    #(EdgeDelay / 2);
+    swap = !clka;
+  end
 
   // Precharge and power-down hold both outputs on VCM
   always @(posedge pre or negedge en) begin
@@ -117,6 +143,8 @@ module ardenz_model #(
       guard_held = guard;
       fine_held = fine;
       feedback = dout;
+      vbel_phase1 = vbel;
+      vbeh_phase1 = vbeh;
 
       // Integrator 1 resets with its OTA in unity gain, or holds on Cint1
       if (rst1_held)

@@ -12,7 +12,7 @@ module ardenz_model_tb #(
   parameter real GuardRatio    = 1.0,
   parameter real Gain1         = 1.0e15,
   parameter real Load1         = 17.5,
-  parameter real StepGain1     = 1.0,
+  parameter real StepGain1     = 0.5,
   parameter real Offset1       = 0.0,
   parameter real Leak1         = 0.0,
   parameter real Swing1        = 1.0e3,
@@ -43,8 +43,15 @@ module ardenz_model_tb #(
   logic       dbit;
   logic       dtag;
   logic       busy;
+  logic       swap;
   real        vbel = 0.0;
   real        vbeh = 0.0;
+
+  // Core point: QA and QB at I and 5I
+  real        vbe_a_low = 0.0;
+  real        vbe_a_high = 0.0;
+  real        vbe_b_low = 0.0;
+  real        vbe_b_high = 0.0;
 
   ardenz_control control (
     .clk   (clk),
@@ -82,8 +89,15 @@ module ardenz_model_tb #(
     .pre   (pre),
     .vbel  (vbel),
     .vbeh  (vbeh),
-    .dout  (dout)
+    .dout  (dout),
+    .swap  (swap)
   );
+
+  // Sense switches of the core: state A (SWAP low) puts QA on VBEL and QB on VBEH
+  always @* begin
+    vbel = swap ? vbe_b_low : vbe_a_low;
+    vbeh = swap ? vbe_a_high : vbe_b_high;
+  end
 
   always #(Period / 2) clk = ~clk;
 
@@ -116,9 +130,9 @@ module ardenz_model_tb #(
     #(Period * 1.3);
     rst_n = 1'b1;
 
-    // Convert each (label, VBEL, VBEH) line in turn
+    // Convert each line (label, QA at I and 5I, QB at I and 5I) in turn
     points = 0;
-    while ($fscanf(input_file, "%s %f %f\n", label, vbel, vbeh) == 3) begin
+    while ($fscanf(input_file, "%s %f %f %f %f\n", label, vbe_a_low, vbe_a_high, vbe_b_low, vbe_b_high) == 5) begin
       reads = "";
       @(negedge clk);
       start = 1'b1;

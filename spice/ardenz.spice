@@ -2,6 +2,11 @@
 
 .subckt ardenz VDDA VDDD VSS EN CLKA RST1 RST2 CODE4 CODE3 CODE2 CODE1 CODE0 GUARD FINE PRE DOUT
 
+* bias and bipolar core first: ngspice draws mismatch in expansion order, so
+* they meet the same draw here as in their operating-point deck
+xbias VDDA VSS en_h VBP VBPC VBN VBNC VCM bias
+xcore VDDA VSS en_h SWAP VBP VBPC VBEL VBEH VDUM core
+
 * level shifters from the logic
 xlu_en    VDDA VDDD VSS EN    en_h    en_hb    levelup
 xlu_clk   VDDA VDDD VSS CLKA  clk_h   clk_hb   levelup
@@ -17,7 +22,7 @@ xlu_fine  VDDA VDDD VSS FINE  fine_h  fine_hb  levelup
 xlu_pre   VDDA VDDD VSS PRE   pre_h   pre_hb   levelup
 
 * phases
-xphases VDDA VSS clk_h PH1 PH1D PH2 PH2D STROBE phases
+xphases VDDA VSS clk_h PH1 PH1D PH2 PH2D STROBE SWAP phases
 
 * controls held while the DAC and Cint1 are connected for phase 2
 xpl_rst1  VDDA VSS rst1_h  rst1_hb  PH1 rst1_q  rst1_qb  phlatch
@@ -29,10 +34,6 @@ xpl_c1    VDDA VSS c1_h    c1_hb    PH1 c1_q    c1_qb    phlatch
 xpl_c0    VDDA VSS c0_h    c0_hb    PH1 c0_q    c0_qb    phlatch
 xpl_guard VDDA VSS guard_h guard_hb PH1 guard_q guard_qb phlatch
 xpl_fine  VDDA VSS fine_h  fine_hb  PH1 fine_q  fine_qb  phlatch
-
-* bias and bipolar core
-xbias VDDA VSS en_h VBP VBPC VBN VBNC VCM bias
-xcore VDDA VSS en_h VBP VBPC VBEL VBEH VDUM core
 
 * capacitor DAC, + half on SUMP and - half on SUMN
 xdacp VBEL VSS  VBEL VBEH VDUM VSS SUMP
@@ -65,5 +66,6 @@ cw_ph1d PH1D VSS 120f
 cw_ph2d PH2D VSS 113f
 cw_bsd  BSD  VSS 40f
 cw_bsdb BSDB VSS 40f
+cw_swap SWAP VSS 30f
 
 .ends ardenz

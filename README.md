@@ -1,6 +1,6 @@
 # Ardenz
 
-Ardenz is a thermal-monitor hard macro for a power-management chip on IHP SG13G2. A zoom converter digitises the ratio X = VBEL/ΔVbe of an npn13G2 bipolar core. Five SAR steps find the integer part of X, a guard-band step picks the fine range, and 128 cycles of a second-order incremental sigma-delta resolve the rest. A Python back end forms μ = α/(α + X) and the temperature T = A·μ + B after a two-point trim at 0 and 100 C. The target is ±2.0 C from −40 to 125 C, with under 100 nA drawn from the analog supply between conversions.
+Ardenz is a thermal-monitor hard macro for a power-management chip on IHP SG13G2. A zoom converter digitises the ratio X = VBEL/ΔVbe of an npn13G2 bipolar core whose two transistors swap their bias currents at every phase. Five SAR steps find the integer part of X, a guard-band step picks the fine range, and 128 cycles of a second-order incremental sigma-delta resolve the rest. A Python back end forms μ = α/(α + X) and the temperature T = A·μ + B after a two-point trim at 0 and 100 C. The target is ±2.0 C from −40 to 125 C, with under 100 nA drawn from the analog supply between conversions.
 
 The analog blocks run on VDDA (2.7 to 3.6 V, sg13_hv devices) and the control logic on VDDD (1.08 to 1.32 V, sg13g2_stdcell). Both share VSS.
 
@@ -9,11 +9,12 @@ The analog blocks run on VDDA (2.7 to 3.6 V, sg13_hv devices) and the control lo
          |          VBEL, VBEH, VDUM
    +-----+--+ VBP  +--------+      +----------+  +-  +-------------+  y1  +-------------+  y2  +------------+
 EN-|  bias  |----->|  core  |----->| dachalf  |---->| integrator1 |----->| integrator2 |----->| comparator |-> DOUT
-   +----+---+ VBN  | QL QH  |      |   x 2    |     | telescopic, |      | single stage|      | StrongARM, |   (VDDD)
+   +----+---+ VBN  | QA QB  |      |   x 2    |     | telescopic, |      | single stage|      | StrongARM, |   (VDDD)
         |   VCM    | QD     |      +----^-----+     | SC CMFB, AZ |--y1------------------->| two pairs  |
-        +----------+--------+           | BSD       +-------------+                       +-----+------+
-                                        +-------------------------------------------------------+
- ardenz_control (SystemVerilog, VDDD): CLKA, EN -> levelup -> phases -> PH1 PH1D PH2 PH2D STROBE
+        +----------+---^----+           | BSD       +-------------+                       +-----+------+
+                       |                +-------------------------------------------------------+
+                       +------------------------------------------ SWAP (phases)
+ ardenz_control (SystemVerilog, VDDD): CLKA, EN -> levelup -> phases -> PH1 PH1D PH2 PH2D STROBE SWAP
                                        RST1 RST2 CODE[4:0] GUARD FINE -> levelup -> phlatch
 ```
 
@@ -106,7 +107,22 @@ The logic reads 135 decisions: five SAR decisions (MSB first), the guard decisio
 
 X = k_lo + 2·Σ (128 − j)·dj / 8385, for j = 0 to 127,
 
-with k_lo = n when the guard decision is 1 and n − 1 when it is 0. The reset period integrates X − k_lo once without feedback, so the input carries the weight 1 + 2 + … + 129 = 8385 by the end of fine cycle 128, and d128 carries no weight. μ uses α = 9.16, which gives the smallest worst error after the two-point trim over the typical, slow and fast core tables (0.145 C, against 0.81 C at α = 8.3, the value that makes VBEL + α·ΔVbe flat). `python3 -m ardenz.model_bench --alpha-scan` prints that table from the model bench's sweep files.
+with k_lo = n when the guard decision is 1 and n − 1 when it is 0. The reset period integrates X − k_lo once without feedback, so the input carries the weight 1 + 2 + … + 129 = 8385 by the end of fine cycle 128, and d128 carries no weight. μ uses α = 8.76, which gives the smallest worst error after the two-point trim over the typical, slow and fast core tables of the swapped core (0.135 C, against 0.298 C at 9.16 and 0.491 C at 8.3). `python3 -m ardenz.model_bench --alpha-scan` prints that table from the model bench's sweep files.
+
+## Bipolar pair swap
+
+The kit draws each npn13G2's emitter area with a 10% (1σ) spread, which alone would spread X of a fixed pair by about 8% at −40 C. The core therefore swaps the currents of its two transistors, QA and QB, at every phase, so that each ΔVbe that the DAC samples comes from one transistor at both currents.
+
+| state | SWAP | when | single source feeds | five sources feed | VBEL | VBEH |
+|---|---|---|---|---|---|---|
+| A | low | Φ1 | QA | QB | QA | QB |
+| B | high | Φ2, and while CLKA is held low | QB | QA | QB | QA |
+
+SWAP comes from a latch in the phase generator that PH2 sets and PH1 clears, so it moves only while every DAC plate floats and rests high in power-down. Each of the six unit sources is steered at its cascode drain by a PMOS pair whose gates switch make-before-break, so no cascode drops out. VBEL and VBEH reach the transistors through sense switches that open before the steering moves and close after it, and carry only the DAC's charge. Each transistor's own node carries 0.2 pF, which keeps its ΔVbe swing at each swap slow enough for the simulator.
+
+The + half's ΔVbe units move from VBEL in Φ1 to VBEH in Φ2 (QA at I, then QA at 5I), and the − half's from VBEH to VBEL (QB at 5I, then QB at I). Every period, coarse steps included, therefore integrates Cs·[(VBE_A + VBE_B) − k·(ΔVbe_A + ΔVbe_B)], and the logic, the coarse steps and the decimation are unchanged. X of the core's operating point is (VBE_A + VBE_B)/(ΔVbe_A + ΔVbe_B), from two DC operating points with SWAP low and high, wherever a bench prints it.
+
+The core's unit sources carry 2 uA each, twice the bias cell's unit. In Φ2 the − half's ΔVbe units dump their charge onto VBEL, which then carries about 7 pF, and at 1 uA the diode did not bring VBEL back within 0.7 uV by the sampling instant at the slow corner (`doc/failures.rst`).
 
 ## Interfaces of the macro
 
@@ -139,9 +155,9 @@ with k_lo = n when the guard decision is 1 and n − 1 when it is 0. The reset p
 
 ## Real-number model
 
-`model/ardenz_model.sv` is a real-number model of the analog macro, driven by the same control as the transistors. The core gives VBEL and VBEH from a table at the corner. The DAC units carry their measured ratios. Integrator 1 has finite gain, a leak, an offset, a reset residue and a swing limit, integrator 2 the same with its measured a2, and the comparator an offset on y1 + y2. The model's decisions go through the same back end as the transistors'.
+`model/ardenz_model.sv` is a real-number model of the analog macro, driven by the same control as the transistors. The core gives VBE and ΔVbe of QA and QB from a table at the corner, and each period integrates (VBE_A + VBE_B) − k·(ΔVbe_A + ΔVbe_B), with the + half's units on ΔVbe_A and the − half's on ΔVbe_B. The DAC units carry their measured ratios. Integrator 1 has finite gain, a leak, an offset, a reset residue and a swing limit, integrator 2 the same with its measured a2, and the comparator an offset on y1 + y2. The model's decisions go through the same back end as the transistors'.
 
-`ardenz/parameters.py` measures every parameter at the corner (or mismatch sample) from block benches in about 50 CPU-seconds: the bias and core over −40 to 125 C in 5 C steps, the DAC's charge per unit through its own switches, both OTAs' gain and swing, the comparator's threshold, and eight fine cycles of the DAC, both integrators, the comparator and the macro's phase generator. The last bench gives integrator 1's gain per period, leak and offset. That offset carries what moves the fine loop's balance away from the core's operating point. Here it is mostly the load of the comparator's and integrator 2's input switches on y1 between PH2 falling and PH2D opening Cint1, which the OTA cannot restore in that time. `doc/failures.rst` records how that was found, and that the bench does not find the whole shift at the slow corner. A parameter that no bench measures is named as an assumption in the model (the summing-node capacitance over Cint1, 17.5, and the phase-edge delay).
+`ardenz/parameters.py` measures every parameter at the corner (or mismatch sample) from block benches in about 75 to 120 CPU-seconds: QA and QB at I and 5I over −40 to 125 C in 5 C steps (one deck, SWAP low and then high), the DAC's charge per unit through its own switches, both OTAs' gain and swing, the comparator's threshold, and eight fine cycles of the DAC, both integrators, the comparator and the macro's phase generator with the pair swapping. The fine cycles run with every feedback decision forced, at k_lo with the feedback group off and on, so the fit of integrator 1's gain per period, leak and offset needs no balance of the loop. A core beyond the SAR's last code therefore converts as the macro would, with the SAR at code 31 and the fine loop overloaded, and the model bench prints its error. Every parameter deck expands the bias, the core, the comparator, the DAC halves, both integrators and the phase generator in that order, idle where a deck does not use them, so that the figures of one mismatch sample describe one die. That offset carries what moves the fine loop's balance away from the core's operating point. Here it is mostly the load of the comparator's and integrator 2's input switches on y1 between PH2 falling and PH2D opening Cint1, which the OTA cannot restore in that time. `doc/failures.rst` records how that was found, and that the bench does not find the whole shift at the slow corner. A parameter that no bench measures is named as an assumption in the model (the summing-node capacitance over Cint1, 17.5, and the phase-edge delay).
 
 Run the model bench by hand at one corner, or at a mismatch sample:
 
@@ -152,20 +168,21 @@ python3 -m ardenz.model_bench --corner typical --seed 3
 
 ## Sign-off
 
-`signoff/ardenz.toml` (kind models) holds every row of `signoff/ardenz.limits.toml`, a copy of the locked limits, and the project's own rows for the phase gaps and the coarse-decision offset. The leaf cells are its cells, and the benches include `spice/ardenz.spice` where they need the whole macro. Integrator 1 has its layout key there, so every bench that holds it simulates the extracted layout. `signoff/integrator1.toml` (kind analog) holds the drawn integrator 1 to zero DRC errors and an LVS match, and runs the offset row on its extraction. `signoff/pending` lists every row that is not met yet and every part of the specification that is not built yet, and CI prints it.
+`signoff/ardenz.toml` (kind models) holds every row of `signoff/ardenz.limits.toml`, a copy of the locked limits, and the project's own rows for the phase gaps, the coarse-decision offset, the swap settling and the share of the temperature error left for mismatch. The leaf cells are its cells, and the benches include `spice/ardenz.spice` where they need the whole macro. Integrator 1 has its layout key there, so every bench that holds it simulates the extracted layout. `signoff/integrator1.toml` (kind analog) holds the drawn integrator 1 to zero DRC errors and an LVS match, and runs the offset row on its extraction. `signoff/pending` lists every row that is not met yet and every part of the specification that is not built yet, and CI prints it.
 
 The benches are:
 
 | bench | what it runs |
 |---|---|
-| convert | the whole macro and the control logic (Verilator through d_cosim, outputs through kit buffers) from power-down through one conversion, then the back end and the phase gaps of one fine period |
+| convert | the whole macro and the control logic (Verilator through d_cosim, outputs through kit buffers) from power-down through one conversion, then the back end and the phase gaps of one fine period; it fails if the core at the end of the wake-up wait is more than 0.5 mV from its operating point in state B |
+| swap | bias, core, both DAC halves at their heaviest code and the phase generator from a supply ramp, 20 periods and then one 30 us period; VBEL and VBEH at every sampling instant against their values at the end of the long phases |
 | wakeup, powerup | bias and core with their static DAC load, from EN and from the end of a 100 us supply ramp |
 | standby | the whole macro powered down with the bench clock running |
 | offset | integrator 1 with its DAC load and the bias cell, zero input, 30 mismatch samples |
 | int1_loop, int2_loop | loop gain of each integrator in both phases and of each CMFB loop, biased by the bias cell |
 | noise | charge frozen on the summing nodes at the end of Φ1 and Φ2, from .noise with the core and bias lines, scaled to one conversion (an estimate) |
 | coarse_offset | the comparator's input offset and what y1 and y2 carry out of reset, 30 mismatch samples |
-| model | the model's block parameters at the corner or mismatch sample, then the model from −40 to 125 C with the two-point and one-point trims |
+| model | the model's block parameters at the corner or mismatch sample, then the model from −40 to 125 C with the two-point and one-point trims; over 30 mismatch samples it also holds mismatch_budget (±0.5 C) |
 | logic | the control around the ideal real-number model in Icarus, 173 conversions checked against the X that the model was given |
 | reset, flow | the control's reset test in Icarus, and the control through the stock OpenROAD flow timed at the slow and fast cell corners |
 
@@ -174,7 +191,9 @@ The planted faults are patches that sign-off applies to a copy of the project:
 | fault | slip | caught by |
 |---|---|---|
 | `bias_startup_gate` | the bias cell's start-up kick transistor has its gate on VSS instead of the sense node | bias_settling_enable |
-| `core_source_ratio` | two of QH's five cascodes drain into VDUM, so the core runs at 3:1 and X leaves the SAR range at the cold end | trimmed_error, through the model bench |
+| `core_source_ratio` | two of the five steered cascodes (MPCF4, MPCF5) drain into VDUM, so the core runs at 3:1 and X (about 34 at −40 C) leaves the SAR range at the cold end | trimmed_error, through the model bench, at every corner |
+| `core_swap_pin` | the gates that SWAP drives inside the core are tied to VDDA, its power-down level, so the pair never swaps | mismatch_budget, through the model bench over 30 mismatch samples |
+| `dac_unit_plate` | the bottom plate of the one-unit DAC group is wired to VDUM, so the group moves no charge and X reads one high wherever k_lo is odd | trimmed_error, through the model bench, at every corner |
 | `integrator1_pair_drain` | the inner INP finger of integrator 1's input pair has its drain on the wrong half | LVS of `signoff/integrator1.toml` |
 | `logic_dtag_reset` | the decision tag is left out of the asynchronous reset | logic_reset |
 | `logic_fine_weight` | the fine sum adds the count of ones from before each decision, so dj weighs 127 − j | logic_bench |
