@@ -19,7 +19,11 @@ CONTROL_LIBRARY = ROOT / "build/rtl/ardenz_cosim.so"
 PERIOD = 5e-6
 FIRST_EDGE = 5e-6
 START = 30e-6
-RAMP = 4e-6
+# VDDA ramp of the convert and standby decks. With 4 us the fast corner (with
+# the extracted integrator 1) and mismatch seed 24 stopped on the core's
+# npn13G2 below 0.8 us; 6 us took every corner and seeds 8, 24 and 26 through
+# the wake-up wait.
+RAMP = 6e-6
 # Junction gmin and node shunt of the conversion and of the core's operating
 # point. At the default gmin of 1e-12 the transient stopped with "timestep too
 # small" on the core's diodes at phase edges, and without the shunt it stopped

@@ -86,9 +86,13 @@ def read_waveform(path):
                 raise GapError(f"{path}: column {vector} stands where {line} is expected")
     if not np.all(np.isfinite(data)):
         raise GapError(f"{path}: the waveform holds a value that is not a number")
-    if np.any(np.diff(time) <= 0):
-        raise GapError(f"{path}: time does not increase")
-    return time, levels
+    if np.any(np.diff(time) < 0):
+        raise GapError(f"{path}: time runs backwards")
+
+    # Drop repeated time stamps: ngspice writes two points closer together
+    # than wrdata's digits at some breakpoints
+    keep = np.concatenate(([True], np.diff(time) > 0))
+    return time[keep], levels[keep]
 
 
 def crossings(time, level, threshold):

@@ -517,8 +517,9 @@ def loop_deck(header, netlist, code, guard, feedback, step=LOOP_STEP):
     return f"""* Ardenz fine cycles for the model's parameters
 {includes(header, netlist)}
 
-* reltol 1e-3 moved the balance by 7e-5 of X against 3e-4 at typical and saves a third of the run
-.option method=gear reltol=1e-3 rshunt=1e12 gmin={GMIN}
+* At reltol 1e-3 the swapped core stopped this deck with "timestep too small"
+* on QA in about one mismatch sample of ten; 1e-4 got each of them through.
+.option method=gear reltol=1e-4 rshunt=1e12 gmin={GMIN}
 
 * supplies
 vdda vdda 0 {{vdd}}

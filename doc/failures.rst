@@ -402,3 +402,31 @@ small" on QA at a Φ1 edge in trial runs at 67.5 us (reltol 1e-3) and
 137.5 us (reltol 3e-4). The standard nine-period deck passed every run at
 the corners and at the five seeds tried. gmin 1e-10 got the longer decks
 through but moves the figures, so it is not used.
+
+Conversion stopped in the supply ramp in CI at the fast corner
+--------------------------------------------------------------
+
+The first CI run of the swapped core (commit ab6c528) converted at typical
+and slow, but at the fast corner, with the extracted integrator 1, ngspice
+stopped with "timestep too small" on QD at 0.73 us of the 4 us VDDA ramp,
+where the diodes pass from no current to their first picoamperes. The same
+deck had converted by hand with the schematic integrator 1. Mismatch seed
+24 stopped the same way on QA at 0.763 us. Where such a stop falls moves
+with the time steps, so a shortened deck only reproduces it when it keeps
+the whole run's stop time and ends on ``stop when``. Run that way over the
+first 60 us, ramps of 3 and 6 us and ``rshunt=1e11`` took all three CI
+decks and seeds 8, 24 and 26 through the wake-up, and 80 ramp pieces stopped
+seed 26 at 55 us. The convert and standby decks now ramp VDDA over 6 us,
+which leaves the circuit and its settled state as they were. The crossing
+ss_cold_3v6 still stops as EN rises, at 30.45 us with the 6 us ramp and at
+30.79 us with 3 us.
+
+Parameter bench stopped at one mismatch sample in ten
+-----------------------------------------------------
+
+The same CI run lost mismatch samples 9, 17 and 18 of the model bench, and
+runs by hand lost seeds 10, 12, 15 and 29: the fine-cycle deck stopped with
+"timestep too small" on QA at a phase edge, at reltol 1e-3. At reltol 1e-4
+each of those seven runs went through, and the typical, slow and fast
+corners and all 30 seeds then ran (``python3 -m ardenz.model_bench`` by
+hand), at 147 CPU-seconds a run on average against 87.

@@ -244,6 +244,28 @@ def test_missing_column_fails(tmp_path):
         measure(tmp_path / "w.txt", SUPPLY, 0, PERIOD)
 
 
+def test_repeated_time_stamp(tmp_path):
+    print("gaps: one time stamp written twice, as ngspice does at some breakpoints")
+    grid, levels = waveforms(schedule(end2=(25, 30, 30, 30, 30)))
+    columns = [c for line in LINES for c in (grid, levels[line])]
+    data = np.column_stack(columns)
+    data = np.insert(data, 10, data[10], axis=0)
+    np.savetxt(tmp_path / "w.txt", data)
+    result = measure(tmp_path / "w.txt", SUPPLY, 0, PERIOD)
+    assert result.smallest == pytest.approx(25 * NS, abs=0.05 * NS)
+
+
+def test_time_backwards_fails(tmp_path):
+    print("gaps: time that runs backwards")
+    grid, levels = waveforms(schedule())
+    columns = [c for line in LINES for c in (grid, levels[line])]
+    data = np.column_stack(columns)
+    data[[10, 11]] = data[[11, 10]]
+    np.savetxt(tmp_path / "w.txt", data)
+    with pytest.raises(GapError, match="backwards"):
+        measure(tmp_path / "w.txt", SUPPLY, 0, PERIOD)
+
+
 def test_garbled_file_fails(tmp_path):
     print("gaps: garbled, empty and misaligned files")
     (tmp_path / "text.txt").write_text("time PH1 PH1D\n0 zero one\n")
