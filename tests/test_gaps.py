@@ -187,15 +187,6 @@ def test_swap_inverted_fails(tmp_path):
         measure(write(tmp_path / "w.txt", times, start=start), SUPPLY, 0, PERIOD)
 
 
-def test_swap_held_fails(tmp_path):
-    print("gaps: SWAP held high through the period must fail")
-    times = schedule()
-    del times["SWAP falls"]
-    del times["SWAP rises"]
-    with pytest.raises(GapError, match="SWAP never fall"):
-        measure(write(tmp_path / "w.txt", times), SUPPLY, 0, PERIOD)
-
-
 def test_swapped_columns_fail(tmp_path):
     print("gaps: PH1 and PH2 columns swapped must fail")
     order = ("PH2", "PH1D", "PH1", "PH2D", "STROBE", "SWAP")
@@ -203,12 +194,13 @@ def test_swapped_columns_fail(tmp_path):
         measure(write(tmp_path / "w.txt", schedule(), order=order), SUPPLY, 0, PERIOD)
 
 
-def test_missing_edge_fails(tmp_path):
-    print("gaps: PH1D never rising must fail")
+@pytest.mark.parametrize("line, message", [("PH1D", "PH1D never rise"), ("SWAP", "SWAP never fall")])
+def test_missing_edge_fails(tmp_path, line, message):
+    print(f"gaps: {line} held through the period must fail")
     times = schedule()
-    del times["PH1D rises"]
-    del times["PH1D falls"]
-    with pytest.raises(GapError, match="PH1D never rise"):
+    del times[f"{line} rises"]
+    del times[f"{line} falls"]
+    with pytest.raises(GapError, match=message):
         measure(write(tmp_path / "w.txt", times), SUPPLY, 0, PERIOD)
 
 

@@ -20,40 +20,38 @@ EN-|  bias  |----->|  core  |----->| dachalf  |---->| integrator1 |----->| integ
 
 ## Results
 
-Every figure below was made on 2026-12-20 by one run of `.ci/run` on a fresh clone of commit c026723 (CI's `signoff run` of both configurations, report in `build/signoff/NAME/report.json`), unless the run column names another. Integrator 1 is simulated from its extracted layout wherever a bench holds it. Every other block is simulated from its schematic, with junction areas and estimated wire loads. [doc/datasheet.rst](doc/datasheet.rst) carries the same run's table with the corner of each worst figure, and its plots.
+Two sets of runs made the figures below, both on 2026-12-20. Rows marked CI come from the run of `.ci/run` on a fresh clone of commit 81de1a5 (CI's `signoff run`, run folders in `build/signoff/ardenz/spec/`), read from its run folders as each bench finished. Rows marked hand come from `python3 -m ardenz.convert_bench --corner NAME` run by hand on the circuit of commit ab6c528, which differs from 81de1a5 only in its 4 us VDDA ramp and the model's reltol, with the schematic integrator 1. [doc/datasheet.rst](doc/datasheet.rst) is written from a whole CI run and names its commit.
 
 | row | limit | typical | slow | fast | from | run |
 |---|---|---|---|---|---|---|
-| x_accuracy_typical, x_accuracy (converted X minus X of the core's operating point) | ±0.02 | −0.00638 (X 15.559) | −0.00495 (X 22.831) | −0.00737 (X 9.475) | extracted integrator 1 | convert |
-| model_agreement (model X minus transistor X) | ±0.01 | +0.00095 | +0.00525 | −0.00024 | model and extracted integrator 1 | convert |
-| converting_current | ≤ 40 uA | 26.1 uA | | | extracted integrator 1 | convert |
-| trimmed_error (two-point trim at 0 and 100 C, −40 to 125 C) | ±2.0 C | 0.129 C | 0.138 C | −0.138 C | model | model |
-| trimmed_error_mismatch, 30 mismatch samples | ±2.0 C | 1.66 C worst | | | model | model |
-| one_point_error (stretch, one-point trim at 25 C) | ±1.0 C | 0.147 C | 0.257 C | −0.888 C | model | model |
-| bias_settling_enable (−40 C / 125 C) | ≤ 20 us | 5.8 / 4.4 us | 7.8 / 5.8 us | 4.2 / 3.3 us | schematic | wakeup |
-| vbe_settling_enable (−40 C / 125 C) | ≤ 20 us | 5.1 / 4.3 us | 7.0 / 5.6 us | 3.7 / 3.1 us | schematic | wakeup |
-| bias_settling_ramp, vbe_settling_ramp | ≤ 20 us | 0 us | 0 us | 0 us | schematic | powerup (settled before the ramp ends) |
-| standby_current | ≤ 100 nA | | | 22.9 nA | extracted integrator 1 | standby |
-| integrator_offset, 30 mismatch samples | ±0.5 mV | −0.353 mV worst | | | extracted integrator 1 | offset, in both configurations |
-| integrator1_phase_margin | ≥ 60° | 87.8° | 87.7° | 86.3° | extracted integrator 1 | int1_loop |
-| integrator1_cm_phase_margin | ≥ 45° | 76.3° | 77.0° | 76.1° | extracted integrator 1 | int1_loop |
-| integrator2_phase_margin | ≥ 60° | 83.7° | 84.5° | 84.0° | schematic | int2_loop |
-| integrator2_cm_phase_margin | ≥ 45° | 84.4° | 84.6° | 84.5° | schematic | int2_loop |
-| integrator 1 DRC, LVS, extraction | 0 errors, match | 0, match, 191 fF of wiring | | | layout | `signoff/integrator1.toml` |
-| conversion_noise (stretch, estimate from .noise) | ≤ 0.03 C | 0.026 C | 0.017 C | 0.042 C | extracted integrator 1 | noise |
-| phase_gap (project row) | ≥ 20 ns | 3.59 ns | 4.50 ns | 3.99 ns | extracted integrator 1 | convert, not met |
-| phase_sequence (project row) | ≤ 300 ns | 40.1 ns | 44.9 ns | 45.4 ns | extracted integrator 1 | convert |
-| comparator_offset (project row), 30 mismatch samples | ±3 mV | 2.57 mV worst | | | extracted integrator 1 | coarse_offset |
-| coarse_decision_offset (project row), 30 mismatch samples | ±5 mV | 10.9 mV worst | | | extracted integrator 1 | coarse_offset, not met |
-| logic_bench | 0 failures | 0 of 1039 checks in 173 conversions | | | logic around the ideal model | logic (Icarus) |
-| logic_reset | 0 unknown outputs | 0 | | | | reset (Icarus) |
-| logic_setup_slack, logic_hold_slack, logic_route | ≥ 0 ns, ≥ 0 ns, 0 | 1499.0 ns, 0.18 ns, 0 | | | | flow (OpenROAD, slow and fast cell corners) |
+| x_accuracy_typical, x_accuracy (converted X minus X of the core's operating point) | ±0.02 | −0.00644 (X 15.925) | −0.00481 (X 23.185) | −0.00647 (X 9.843) | schematic | hand, convert |
+| model_agreement (model X minus transistor X) | ±0.01 | +0.00048 | +0.00525 | 0.00000 | model and schematic | hand, convert |
+| converting_current | ≤ 40 uA | 33.2 uA | | | schematic | hand, convert |
+| trimmed_error (two-point trim at 0 and 100 C, −40 to 125 C) | ±2.0 C | 0.131 C | 0.131 C | −0.136 C | model | CI, model |
+| trimmed_error_mismatch, 30 mismatch samples | ±2.0 C | 0.266 C worst | | | model | CI, model |
+| mismatch_budget (project row), 30 mismatch samples | ±0.5 C | 0.266 C worst | | | model | CI, model |
+| one_point_error (stretch, one-point trim at 25 C) | ±1.0 C | 0.149 C | 0.283 C | −0.795 C | model | CI, model |
+| one_point_error_mismatch (stretch, project row), 30 mismatch samples | ±1.0 C | 1.225 C worst, not met | | | model | CI, model |
+| bias_settling_enable (−40 C / 125 C) | ≤ 20 us | 6.3 / 4.8 us | 8.4 / 6.2 us | 4.6 / 3.6 us | schematic | CI, wakeup |
+| vbe_settling_enable (−40 C / 125 C) | ≤ 20 us | 5.5 / 4.6 us | 7.4 / 5.9 us | 4.0 / 3.4 us | schematic | CI, wakeup |
+| bias_settling_ramp, vbe_settling_ramp | ≤ 20 us | 0 us | 0 us | 0 us | schematic | CI, powerup (settled before the ramp ends) |
+| swap_settling (project row) | ≤ 0.7 uV | 0 uV | 0.1 uV | 0 uV | schematic | CI, swap |
+| standby_current | ≤ 100 nA | | | 26.6 nA | extracted integrator 1 | CI, standby |
+| integrator_offset, 30 mismatch samples | ±0.5 mV | −0.353 mV worst | | | extracted integrator 1 | CI, offset |
+| integrator1_phase_margin | ≥ 60° | 87.8° | 87.7° | 86.3° | extracted integrator 1 | CI, int1_loop |
+| integrator1_cm_phase_margin | ≥ 45° | 76.3° | 77.0° | 76.1° | extracted integrator 1 | CI, int1_loop |
+| integrator2_phase_margin | ≥ 60° | 83.7° | 84.5° | 84.0° | schematic | CI, int2_loop |
+| integrator2_cm_phase_margin | ≥ 45° | 84.4° | 84.6° | 84.5° | schematic | CI, int2_loop |
+| conversion_noise (stretch, estimate from .noise) | ≤ 0.03 C | 0.026 C | 0.017 C | 0.042 C | extracted integrator 1 | CI, noise |
+| logic_bench | 0 failures | 0 of 1039 checks | | | logic around the ideal model | CI, logic (Icarus) |
+| logic_reset | 0 unknown outputs | 0 | | | | CI, reset (Icarus) |
+| logic_setup_slack, logic_hold_slack, logic_route | ≥ 0 ns, ≥ 0 ns, 0 | 1499.0 ns, 0.18 ns, 0 | | | | CI, flow (OpenROAD, slow and fast cell corners) |
+| phase_gap (project row) | ≥ 20 ns | 1.83 ns | 2.44 ns | 1.87 ns | schematic | hand, convert, not met |
+| phase_sequence (project row) | ≤ 300 ns | 40.2 ns | 45.0 ns | 45.6 ns | schematic | hand, convert |
 
-Each conversion starts from power-down, with VDDA ramped up from zero. The converted X agrees with the core's operating point within 0.008 at every corner, with n and k_lo as the operating point predicts. The model, run at the same corner from its own block parameters, reads within 0.0053 of the transistors. Its X shift against the core comes from integrator 1's measured offset, which at typical and fast holds most of what the transistors show and at slow none of it (see Real-number model). Over 30 mismatch samples the trimmed error reaches 1.66 C, against the plan's 0.5 C share for mismatch. The core's own mismatch moves X at −40 C from 20.0 to 28.3 over those samples. Its unit current sources (8 um² each) are the likely cause, but the spread was not split by device. The noise estimate is the charge frozen on the summing nodes at both sampling instants, with the core's and the bias lines' noise. It meets its stretch row except at the fast corner, as the plan expects. The phase gaps and the coarse-decision budget are not met and stand in `signoff/pending` with their reasons.
+Each conversion starts from power-down, with VDDA ramped up from zero. The converted X agrees with the core's two-state operating point within 0.007 at every corner, with n as the operating point predicts, and the core at the end of the wake-up wait sits within 0.23 mV of its operating point in state B. The converting current rose from 26.1 to 33.2 uA, because the core's unit sources now carry 2 uA. The model reads within 0.0053 of the transistors, and at the slow corner its shift still has no cause (doc/failures.rst). With the pair swapped, the trimmed error over the 30 mismatch samples is 0.266 C worst, against 1.66 C with the fixed pair, inside the 0.5 C share that the error budget leaves for mismatch. The one-point trim over the same samples reaches 1.225 C, so that stretch row is missed. Whole conversions at mismatch seeds 8 and 26 read X about 0.019 below their own core, and seed 24 stopped in the supply ramp (doc/conversions.rst). The phase gaps and the coarse-decision budget are not met and stand in `signoff/pending` with their reasons, with every other open item.
 
-The CI run took 29 min 49 s on 8 cores and ended with `SIGNOFF OPEN` for `signoff/ardenz.toml` (23 of 25 spec items met, 4 of 5 planted faults caught, every miss on the pending list) and `SIGNOFF PASS` for `signoff/integrator1.toml` (its planted layout fault caught by LVS). The missed fault is `core_source_ratio`: at the slow corner the model bench stops without a figure when X lies beyond the fine loop's reach, so sign-off counts an error and not a catch. One conversion with the model beside it took 1323 to 1409 CPU-seconds, over the plan's 600, of which the model took 40 to 52. A model bench run took 34 to 55 CPU-seconds.
-
-`make convert` on a fresh clone of commit 59bcb13, which had the previous comparator, with an empty HOME (schematic netlists) printed X = 15.55838, x_error = −0.00710, μ = 0.370574, x_model = 15.55933 and T = 27.073 C at typical.
+One conversion with the model beside it took about 2,590 CPU-seconds in the runs by hand, against 1,323 to 1,409 with the fixed pair, and a model bench run took 134 to 165 CPU-seconds.
 
 ## Getting started
 
