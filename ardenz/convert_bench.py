@@ -67,14 +67,17 @@ def op_deck(header, netlist):
     return f"""* Ardenz core operating point
 {core_circuit(header, netlist)}.control
 set num_threads=1
+set numdgt=10
 op
-echo "op_vbel_a = $&v(vbel)"
-echo "op_vbeh_a = $&v(vbeh)"
+let op_vbel_a = v(vbel)
+let op_vbeh_a = v(vbeh)
+print op_vbel_a op_vbeh_a
 let high = v(vdda)
 alter vswap = high
 op
-echo "op_vbel_b = $&v(vbel)"
-echo "op_vbeh_b = $&v(vbeh)"
+let op_vbel_b = v(vbel)
+let op_vbeh_b = v(vbeh)
+print op_vbel_b op_vbeh_b
 .endc
 .end
 """
