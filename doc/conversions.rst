@@ -70,20 +70,23 @@ they measure.
      - X 15.96696, x_error −0.01963, wait_offset 0.045 mV
      - X of the operating point 15.98660
    * - 24
-     - no figure: ngspice stopped with "timestep too small" on QA at
-       0.763 us, in the VDDA ramp
-     - X of the operating point 15.7350
+     - with the 4 us ramp, no figure: ngspice stopped with "timestep too
+       small" on QA at 0.763 us, in the VDDA ramp. With the 6 us ramp of
+       commit 81de1a5: X 15.72654, x_error −0.00850, wait_offset 0.044 mV
+     - X of the operating point 15.73504
    * - 26
      - X 15.77400, x_error −0.01817, wait_offset 0.173 mV
      - X of the operating point 15.79217
 
-The two seeds that converted read X about 0.019 below their own core, three
-times the shift at the nominal corners. The likely cause is the mismatch of
+Seeds 8 and 26 ran with the 4 us ramp of commit ab6c528 and were not
+converted again with the 6 us ramp, which took them through the first 60 us
+in shortened runs. They read X about 0.019 below their own core, three times
+the shift at the nominal corners, and seed 24 reads 0.0085 below. The likely cause is the mismatch of
 the DAC's Vbe units against its ΔVbe units, which scales X directly; it was
 not split by device.
 
-Seed 24 stopped at the same instant with ``gmin=1e-10`` beside
-``rshunt=1e12`` and with ``gmin=1e-10`` alone. With ``rshunt=1e10`` it
-passed the ramp and the wake-up in a 100 us run; that shunt moves the core's
-operating point by 0.34 mV, and it was not carried into the convert bench,
-because it was not run through whole conversions at the corners.
+With the 4 us ramp, seed 24 stopped at the same instant with
+``gmin=1e-10`` beside ``rshunt=1e12`` and with ``gmin=1e-10`` alone. With
+``rshunt=1e10`` it passed the ramp and the wake-up in a 100 us run, but that
+shunt moves the core's operating point by 0.34 mV, so the convert bench
+took the 6 us ramp instead (``doc/failures.rst``).

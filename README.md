@@ -49,7 +49,7 @@ Two sets of runs made the figures below, both on 2026-12-20. Rows marked CI come
 | phase_gap (project row) | ≥ 20 ns | 1.83 ns | 2.44 ns | 1.87 ns | schematic | hand, convert, not met |
 | phase_sequence (project row) | ≤ 300 ns | 40.2 ns | 45.0 ns | 45.6 ns | schematic | hand, convert |
 
-Each conversion starts from power-down, with VDDA ramped up from zero. The converted X agrees with the core's two-state operating point within 0.007 at every corner, with n as the operating point predicts, and the core at the end of the wake-up wait sits within 0.23 mV of its operating point in state B. The converting current rose from 26.1 to 33.2 uA, because the core's unit sources now carry 2 uA. The model reads within 0.0053 of the transistors, and at the slow corner its shift still has no cause (doc/failures.rst). With the pair swapped, the trimmed error over the 30 mismatch samples is 0.266 C worst, against 1.66 C with the fixed pair, inside the 0.5 C share that the error budget leaves for mismatch. The one-point trim over the same samples reaches 1.225 C, so that stretch row is missed. Whole conversions at mismatch seeds 8 and 26 read X about 0.019 below their own core, and seed 24 stopped in the supply ramp (doc/conversions.rst). The phase gaps and the coarse-decision budget are not met and stand in `signoff/pending` with their reasons, with every other open item.
+Each conversion starts from power-down, with VDDA ramped up from zero. The converted X agrees with the core's two-state operating point within 0.007 at every corner, with n as the operating point predicts, and the core at the end of the wake-up wait sits within 0.23 mV of its operating point in state B. The converting current rose from 26.1 to 33.2 uA, because the core's unit sources now carry 2 uA. The model reads within 0.0053 of the transistors, and at the slow corner its shift still has no cause (doc/failures.rst). With the pair swapped, the trimmed error over the 30 mismatch samples is 0.266 C worst, against 1.66 C with the fixed pair, inside the 0.5 C share that the error budget leaves for mismatch. The one-point trim over the same samples reaches 1.225 C, so that stretch row is missed. Whole conversions at mismatch seeds 8 and 26 read X about 0.019 below their own core, and seed 24, with the 6 us ramp, 0.0085 below (doc/conversions.rst). The phase gaps and the coarse-decision budget are not met and stand in `signoff/pending` with their reasons, with every other open item.
 
 One conversion with the model beside it took about 2,590 CPU-seconds in the runs by hand, against 1,323 to 1,409 with the fixed pair, and a model bench run took 134 to 165 CPU-seconds.
 
