@@ -20,13 +20,13 @@ EN-|  bias  |----->|  core  |----->| dachalf  |---->| integrator1 |----->| integ
 
 ## Results
 
-Two sets of runs made the figures below, both on 2026-12-20. Rows marked CI come from the run of `.ci/run` on a fresh clone of commit 81de1a5 (CI's `signoff run`, run folders in `build/signoff/ardenz/spec/`), read from its run folders as each bench finished. Rows marked hand come from `python3 -m ardenz.convert_bench --corner NAME` run by hand on the circuit of commit ab6c528, which differs from 81de1a5 only in its 4 us VDDA ramp and the model's reltol, with the schematic integrator 1. [doc/datasheet.rst](doc/datasheet.rst) is written from a whole CI run and names its commit.
+Every figure below comes from the run of `.ci/run` on a fresh clone of commit 81de1a5 on 2026-12-20 (CI's `signoff run`, run folders in `build/signoff/ardenz/spec/`), read from its run folders as each bench finished. The spec check of that run ended OPEN with 25 of 27 items met, the two misses being the pending phase_gap and coarse_decision_offset. [doc/datasheet.rst](doc/datasheet.rst) is written from a whole CI run and names its commit.
 
 | row | limit | typical | slow | fast | from | run |
 |---|---|---|---|---|---|---|
-| x_accuracy_typical, x_accuracy (converted X minus X of the core's operating point) | ±0.02 | −0.00644 (X 15.925) | −0.00481 (X 23.185) | −0.00647 (X 9.843) | schematic | hand, convert |
-| model_agreement (model X minus transistor X) | ±0.01 | +0.00048 | +0.00525 | 0.00000 | model and schematic | hand, convert |
-| converting_current | ≤ 40 uA | 33.2 uA | | | schematic | hand, convert |
+| x_accuracy_typical, x_accuracy (converted X minus X of the core's operating point) | ±0.02 | −0.00620 (X 15.925) | −0.00433 (X 23.185) | −0.00576 (X 9.844) | extracted integrator 1 | CI, convert |
+| model_agreement (model X minus transistor X) | ±0.01 | +0.00072 | +0.00453 | +0.00024 | model and extracted integrator 1 | CI, convert |
+| converting_current | ≤ 40 uA | 33.2 uA | | | extracted integrator 1 | CI, convert |
 | trimmed_error (two-point trim at 0 and 100 C, −40 to 125 C) | ±2.0 C | 0.131 C | 0.131 C | −0.136 C | model | CI, model |
 | trimmed_error_mismatch, 30 mismatch samples | ±2.0 C | 0.266 C worst | | | model | CI, model |
 | mismatch_budget (project row), 30 mismatch samples | ±0.5 C | 0.266 C worst | | | model | CI, model |
@@ -46,12 +46,12 @@ Two sets of runs made the figures below, both on 2026-12-20. Rows marked CI come
 | logic_bench | 0 failures | 0 of 1039 checks | | | logic around the ideal model | CI, logic (Icarus) |
 | logic_reset | 0 unknown outputs | 0 | | | | CI, reset (Icarus) |
 | logic_setup_slack, logic_hold_slack, logic_route | ≥ 0 ns, ≥ 0 ns, 0 | 1499.0 ns, 0.18 ns, 0 | | | | CI, flow (OpenROAD, slow and fast cell corners) |
-| phase_gap (project row) | ≥ 20 ns | 1.83 ns | 2.44 ns | 1.87 ns | schematic | hand, convert, not met |
-| phase_sequence (project row) | ≤ 300 ns | 40.2 ns | 45.0 ns | 45.6 ns | schematic | hand, convert |
+| phase_gap (project row) | ≥ 20 ns | 1.81 ns | 2.43 ns | 1.84 ns | extracted integrator 1 | CI, convert, not met |
+| phase_sequence (project row) | ≤ 300 ns | 40.4 ns | 45.3 ns | 45.8 ns | extracted integrator 1 | CI, convert |
 
-Each conversion starts from power-down, with VDDA ramped up from zero. The converted X agrees with the core's two-state operating point within 0.007 at every corner, with n as the operating point predicts, and the core at the end of the wake-up wait sits within 0.23 mV of its operating point in state B. The converting current rose from 26.1 to 33.2 uA, because the core's unit sources now carry 2 uA. The model reads within 0.0053 of the transistors, and at the slow corner its shift still has no cause (doc/failures.rst). With the pair swapped, the trimmed error over the 30 mismatch samples is 0.266 C worst, against 1.66 C with the fixed pair, inside the 0.5 C share that the error budget leaves for mismatch. The one-point trim over the same samples reaches 1.225 C, so that stretch row is missed. Whole conversions at mismatch seeds 8 and 26 read X about 0.019 below their own core, and seed 24, with the 6 us ramp, 0.0085 below (doc/conversions.rst). The phase gaps and the coarse-decision budget are not met and stand in `signoff/pending` with their reasons, with every other open item.
+Each conversion starts from power-down, with VDDA ramped up from zero. The converted X agrees with the core's two-state operating point within 0.0062 at every corner, with n as the operating point predicts, and the core at the end of the wake-up wait sits within 0.22 mV of its operating point in state B. The converting current rose from 26.1 to 33.2 uA, because the core's unit sources now carry 2 uA. The model reads within 0.0046 of the transistors, and at the slow corner its shift still has no cause (doc/failures.rst). With the pair swapped, the trimmed error over the 30 mismatch samples is 0.266 C worst, against 1.66 C with the fixed pair, inside the 0.5 C share that the error budget leaves for mismatch. The one-point trim over the same samples reaches 1.225 C, so that stretch row is missed. Whole conversions at mismatch seeds 8 and 26 read X about 0.019 below their own core, and seed 24, with the 6 us ramp, 0.0085 below (doc/conversions.rst). The phase gaps and the coarse-decision budget are not met and stand in `signoff/pending` with their reasons, with every other open item.
 
-One conversion with the model beside it took about 2,590 CPU-seconds in the runs by hand, against 1,323 to 1,409 with the fixed pair, and a model bench run took 134 to 165 CPU-seconds.
+One conversion with the model beside it took 3,128 to 3,179 CPU-seconds in that CI run (about 2,590 in runs by hand on a quieter machine), against 1,323 to 1,409 with the fixed pair, and a model bench run took about 150 CPU-seconds. The spec check alone took 3,938 s on 8 cores.
 
 ## Getting started
 
