@@ -53,6 +53,8 @@ Each conversion starts from power-down, with VDDA ramped up from zero. The conve
 
 One conversion with the model beside it took 3,128 to 3,179 CPU-seconds in that CI run (about 2,590 in runs by hand on a quieter machine), against 1,323 to 1,409 with the fixed pair, and a model bench run took about 150 CPU-seconds. The spec check alone took 3,938 s on 8 cores.
 
+`make convert` on a fresh clone of commit 81de1a5 with an empty HOME (schematic netlists) printed X = 15.92475, x_error = −0.00644, μ = 0.354875, x_model = 15.92522 and T = 27.063 C at typical.
+
 ## Getting started
 
 You need the tools of the `chip` machine image on PATH: ngspice 45 with XSPICE and `vlnggen`, xschem, Verilator 5, Python 3.11, and the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`. The sign-off command `signoff` must also be installed. It is the project's sign-off tool, and only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is on the pending list in `signoff/pending`.
