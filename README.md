@@ -20,7 +20,7 @@ EN-|  bias  |----->|  core  |----->| dachalf  |---->| integrator1 |----->| integ
 
 ## Results
 
-Every figure below comes from the run of `.ci/run` on a fresh clone of commit 81de1a5 on 2026-12-20 (CI's `signoff run`, run folders in `build/signoff/ardenz/spec/`), read from its run folders as each bench finished. The spec check of that run ended OPEN with 25 of 27 items met, the two misses being the pending phase_gap and coarse_decision_offset. [doc/datasheet.rst](doc/datasheet.rst) is written from a whole CI run and names its commit.
+Every figure below comes from the run of `.ci/run` on a fresh clone of commit 81de1a5 on 2026-12-20 (CI's `signoff run`, run folders in `build/signoff/ardenz/spec/`), read from its run folders as each bench finished. The spec check of that run ended OPEN with 25 of 27 items met, the two misses being the pending phase_gap and coarse_decision_offset. The committed doc/datasheet.rst was still written from the CI run on commit c026723, before the pair swap, because the run on 81de1a5 had not reached `make datasheet` when these figures were taken. Every CI run writes it again. 
 
 | row | limit | typical | slow | fast | from | run |
 |---|---|---|---|---|---|---|
