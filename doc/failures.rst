@@ -430,3 +430,13 @@ runs by hand lost seeds 10, 12, 15 and 29: the fine-cycle deck stopped with
 each of those seven runs went through, and the typical, slow and fast
 corners and all 30 seeds then ran (``python3 -m ardenz.model_bench`` by
 hand), at 147 CPU-seconds a run on average against 87.
+
+Repeated time stamp in the phase file
+-------------------------------------
+
+The conversion at typical, 0 C ran to its end, but the convert bench then
+stopped, because its phases file held one time stamp twice (at 692.5 us) and
+the phase-edge reader refused any time that did not increase. ngspice writes
+two points closer together than wrdata's digits at some breakpoints. The
+reader now drops a repeated time stamp and still fails on time that runs
+backwards, and tests cover both.
