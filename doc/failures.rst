@@ -440,3 +440,22 @@ the phase-edge reader refused any time that did not increase. ngspice writes
 two points closer together than wrdata's digits at some breakpoints. The
 reader now drops a repeated time stamp and still fails on time that runs
 backwards, and tests cover both.
+
+Planted-fault run out of time
+-----------------------------
+
+The first CI run of the final swapped-core landing (commit 0a746e9) ended its
+spec check open, on the pending rows alone, but failed the faults check: the run that
+plants core_swap_pin had not finished after 60 minutes. Sign-off judges a
+planted fault on one job, so the 30 mismatch samples of the model bench ran
+one after another at about 150 CPU-seconds each, some 75 minutes in all.
+Two thirds of each run is the fine-cycle deck, which spent 4,700 of its
+5,900 time points at typical, seed 1, in the edge sequences at the ends of
+the phases. A cheaper deck was tried: Newton's tolerance kept at reltol
+1e-4, the time step following trtol=50, and a 100 ns step cap between edges
+instead of 50 ns. It took about 60 CPU-seconds instead of 106, y1 at the
+end of each period moved by at most 10 uV, and the corners' trimmed errors
+by at most 0.002 C, but seeds 11 and 15 of the 30 then stopped with
+"timestep too small" on QA at a phase edge, so the deck stays as it was.
+The sign-off configuration now sets patience = 2, which gives a fault run
+120 minutes.

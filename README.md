@@ -158,7 +158,7 @@ The core's unit sources carry 2 uA each, twice the bias cell's unit. In Φ2 the 
 
 `model/ardenz_model.sv` is a real-number model of the analog macro, driven by the same control as the transistors. The core gives VBE and ΔVbe of QA and QB from a table at the corner, and each period integrates (VBE_A + VBE_B) − k·(ΔVbe_A + ΔVbe_B), with the + half's units on ΔVbe_A and the − half's on ΔVbe_B. The DAC units carry their measured ratios. Integrator 1 has finite gain, a leak, an offset, a reset residue and a swing limit, integrator 2 the same with its measured a2, and the comparator an offset on y1 + y2. The model's decisions go through the same back end as the transistors'.
 
-`ardenz/parameters.py` measures every parameter at the corner (or mismatch sample) from block benches in about 75 to 120 CPU-seconds: QA and QB at I and 5I over −40 to 125 C in 5 C steps (one deck, SWAP low and then high), the DAC's charge per unit through its own switches, both OTAs' gain and swing, the comparator's threshold, and eight fine cycles of the DAC, both integrators, the comparator and the macro's phase generator with the pair swapping. The fine cycles run with every feedback decision forced, at k_lo with the feedback group off and on, so the fit of integrator 1's gain per period, leak and offset needs no balance of the loop. That offset carries what moves the fine loop's balance away from the core's operating point. Here it is mostly the load of the comparator's and integrator 2's input switches on y1 between PH2 falling and PH2D opening Cint1, which the OTA cannot restore in that time. `doc/failures.rst` records how that was found, and that the bench does not find the whole shift at the slow corner. A core beyond the SAR's last code converts as the macro would, with the SAR at code 31 and the fine loop overloaded, and the model bench prints its error. Every parameter deck expands the bias, the core, the comparator, the DAC halves, both integrators and the phase generator in that order, idle where a deck does not use them, so that the figures of one mismatch sample describe one die. A parameter that no bench measures is named as an assumption in the model (the summing-node capacitance over Cint1, 17.5, and the phase-edge delay).
+`ardenz/parameters.py` measures every parameter at the corner (or mismatch sample) from block benches in 134 to 165 CPU-seconds (runs by hand over the corners and the 30 seeds), about 105 of them in the fine cycles: QA and QB at I and 5I over −40 to 125 C in 5 C steps (one deck, SWAP low and then high), the DAC's charge per unit through its own switches, both OTAs' gain and swing, the comparator's threshold, and eight fine cycles of the DAC, both integrators, the comparator and the macro's phase generator with the pair swapping. The fine cycles run with every feedback decision forced, at k_lo with the feedback group off and on, so the fit of integrator 1's gain per period, leak and offset needs no balance of the loop. That offset carries what moves the fine loop's balance away from the core's operating point. Here it is mostly the load of the comparator's and integrator 2's input switches on y1 between PH2 falling and PH2D opening Cint1, which the OTA cannot restore in that time. `doc/failures.rst` records how that was found, and that the bench does not find the whole shift at the slow corner. A core beyond the SAR's last code converts as the macro would, with the SAR at code 31 and the fine loop overloaded, and the model bench prints its error. Every parameter deck expands the bias, the core, the comparator, the DAC halves, both integrators and the phase generator in that order, idle where a deck does not use them, so that the figures of one mismatch sample describe one die. A parameter that no bench measures is named as an assumption in the model (the summing-node capacitance over Cint1, 17.5, and the phase-edge delay).
 
 Run the model bench by hand at one corner, or at a mismatch sample:
 
@@ -198,5 +198,7 @@ The planted faults are patches that sign-off applies to a copy of the project:
 | `integrator1_pair_drain` | the inner INP finger of integrator 1's input pair has its drain on the wrong half | LVS of `signoff/integrator1.toml` |
 | `logic_dtag_reset` | the decision tag is left out of the asynchronous reset | logic_reset |
 | `logic_fine_weight` | the fine sum adds the count of ones from before each decision, so dj weighs 127 − j | logic_bench |
+
+Sign-off judges each planted fault on one job. The core_swap_pin run reruns the model bench at its 30 mismatch samples one after another, about 75 minutes, so `signoff/ardenz.toml` sets `patience = 2`, which doubles every time-out of the run, the 60 minutes of a fault run among them.
 
 Benches outside sign-off, run by hand: `benches/coreload.sp` (VBEL at the sampling instant after 16 units and the Vbe unit join), `benches/timing.sp` (phase edges and control latches) and `benches/comparator.sp` (delay, decision and offset). `make crossed` runs the short benches at corners that cross process, supply and temperature, and `doc/crossed.rst` records what they gave. `doc/conversions.rst` records whole conversions run by hand at 0 C, 100 C and a crossed corner.
