@@ -449,7 +449,7 @@ spec check open, on the pending rows alone, but failed the faults check: the run
 plants core_swap_pin had not finished after 60 minutes. Sign-off judges a
 planted fault on one job, so the 30 mismatch samples of the model bench ran
 one after another at about 150 CPU-seconds each, some 75 minutes in all.
-Two thirds of each run is the fine-cycle deck, which spent 4,700 of its
+About two thirds of each run is the fine-cycle deck, which spent 4,700 of its
 5,900 time points at typical, seed 1, in the edge sequences at the ends of
 the phases. A cheaper deck was tried: Newton's tolerance kept at reltol
 1e-4, the time step following trtol=50, and a 100 ns step cap between edges
@@ -459,3 +459,14 @@ by at most 0.002 C, but seeds 11 and 15 of the 30 then stopped with
 "timestep too small" on QA at a phase edge, so the deck stays as it was.
 The sign-off configuration now sets patience = 2, which gives a fault run
 120 minutes.
+
+ngspice's VBIC convergence test compares each linearised branch current of
+the transistor (the epi-layer and substrate currents among them) with the
+one computed, within reltol times the current plus abstol. With abstol
+raised from 1e-12 to 1e-10 at reltol 1e-3, seven of the eight seeds that
+had stopped went through, at about 60 CPU-seconds each, and seed 11 still
+stopped on QA at 32.5 us, 20 ns after a rising clock edge, where SWAP
+falls. In seed 17's stop at reltol 1e-3 (2.52 us, the same place in the
+period) QA's node moved smoothly up to the stop, so the stop is numerical,
+and where it falls moves with every tolerance tried (runs by hand at
+typical on the fine-cycle deck).

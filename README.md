@@ -20,11 +20,11 @@ EN-|  bias  |----->|  core  |----->| dachalf  |---->| integrator1 |----->| integ
 
 ## Results
 
-Every figure below comes from the run of `.ci/run` on a fresh clone of commit 81de1a5 on 2026-12-20 (CI's `signoff run`, run folders in `build/signoff/ardenz/spec/`), read from its run folders as each bench finished. The spec check of that run ended OPEN with 25 of 27 items met, the two misses being the pending phase_gap and coarse_decision_offset. The committed doc/datasheet.rst was still written from the CI run on commit c026723, before the pair swap, because the run on 81de1a5 had not reached `make datasheet` when these figures were taken. Every CI run writes it again. 
+Every figure below comes from the run of `.ci/run` on a fresh clone of commit 8c87844 on 2026-12-21, with an empty HOME (CI's `signoff run`, run folders in `build/signoff/ardenz/spec/`). The spec check of that run ended OPEN with 25 of 27 items met, the two misses being the pending phase_gap and coarse_decision_offset; every planted fault was caught, `signoff/integrator1.toml` passed, and the whole run took 104 min 41 s on 8 cores. The committed doc/datasheet.rst and its plots were written by that run's `make datasheet`. Every CI run writes them again.
 
 | row | limit | typical | slow | fast | from | run |
 |---|---|---|---|---|---|---|
-| x_accuracy_typical, x_accuracy (converted X minus X of the core's operating point) | ±0.02 | −0.00620 (X 15.925) | −0.00433 (X 23.185) | −0.00576 (X 9.844) | extracted integrator 1 | CI, convert |
+| x_accuracy_typical, x_accuracy (converted X minus X of the core's operating point) | ±0.02 | −0.00647 (X 15.925) | −0.00440 (X 23.185) | −0.00579 (X 9.844) | extracted integrator 1 | CI, convert |
 | model_agreement (model X minus transistor X) | ±0.01 | +0.00072 | +0.00453 | +0.00024 | model and extracted integrator 1 | CI, convert |
 | converting_current | ≤ 40 uA | 33.2 uA | | | extracted integrator 1 | CI, convert |
 | trimmed_error (two-point trim at 0 and 100 C, −40 to 125 C) | ±2.0 C | 0.131 C | 0.131 C | −0.136 C | model | CI, model |
@@ -49,11 +49,11 @@ Every figure below comes from the run of `.ci/run` on a fresh clone of commit 81
 | phase_gap (project row) | ≥ 20 ns | 1.81 ns | 2.43 ns | 1.84 ns | extracted integrator 1 | CI, convert, not met |
 | phase_sequence (project row) | ≤ 300 ns | 40.4 ns | 45.3 ns | 45.8 ns | extracted integrator 1 | CI, convert |
 
-Each conversion starts from power-down, with VDDA ramped up from zero. The converted X agrees with the core's two-state operating point within 0.0062 at every corner, with n as the operating point predicts, and the core at the end of the wake-up wait sits within 0.22 mV of its operating point in state B. The converting current rose from 26.1 to 33.2 uA, because the core's unit sources now carry 2 uA. The model reads within 0.0046 of the transistors, and at the slow corner its shift still has no cause (doc/failures.rst). With the pair swapped, the trimmed error over the 30 mismatch samples is 0.266 C worst, against 1.66 C with the fixed pair, inside the 0.5 C share that the error budget leaves for mismatch. The one-point trim over the same samples reaches 1.225 C, so that stretch row is missed. Whole conversions at mismatch seeds 8 and 26 read X about 0.019 below their own core, and seed 24, with the 6 us ramp, 0.0085 below (doc/conversions.rst). The phase gaps and the coarse-decision budget are not met and stand in `signoff/pending` with their reasons, with every other open item.
+Each conversion starts from power-down, with VDDA ramped up from zero. The converted X agrees with the core's two-state operating point within 0.0065 at every corner, with n as the operating point predicts, and the core at the end of the wake-up wait sits within 0.22 mV of its operating point in state B. The converting current rose from 26.1 to 33.2 uA, because the core's unit sources now carry 2 uA. The model reads within 0.0046 of the transistors, and at the slow corner its shift still has no cause (doc/failures.rst). With the pair swapped, the trimmed error over the 30 mismatch samples is 0.266 C worst, against 1.66 C with the fixed pair, inside the 0.5 C share that the error budget leaves for mismatch. The one-point trim over the same samples reaches 1.225 C, so that stretch row is missed. Whole conversions at mismatch seeds 8 and 26 read X about 0.019 below their own core, and seed 24, with the 6 us ramp, 0.0085 below (doc/conversions.rst). The phase gaps and the coarse-decision budget are not met and stand in `signoff/pending` with their reasons, with every other open item.
 
-One conversion with the model beside it took 3,128 to 3,179 CPU-seconds in that CI run (about 2,590 in runs by hand on a quieter machine), against 1,323 to 1,409 with the fixed pair, and a model bench run took about 150 CPU-seconds. The spec check alone took 3,938 s on 8 cores.
+One conversion with the model beside it took 2,609 to 2,663 CPU-seconds in that CI run (3,128 to 3,179 in the CI run on commit 81de1a5, on a busier machine), against 1,323 to 1,409 with the fixed pair, and a model bench run took 107 to 169 CPU-seconds. The spec check took 2,930 s and the planted faults 3,196 s, most of it the 30 model-bench samples of core_swap_pin on one job.
 
-`make convert` on a fresh clone of commit 81de1a5 with an empty HOME (schematic netlists) printed X = 15.92475, x_error = −0.00644, μ = 0.354875, x_model = 15.92522 and T = 27.063 C at typical.
+`make convert` on a fresh clone of commit 8c87844 with an empty HOME (schematic netlists) printed X = 15.92475, x_error = −0.00671 against the core's operating point at 15.93146, μ = 0.354875, x_model = 15.92522 and T = 27.063 C at typical. The same command on commit 81de1a5 had printed x_error = −0.00644, before the operating-point deck printed its voltages at 10 digits.
 
 ## Getting started
 
@@ -158,7 +158,7 @@ The core's unit sources carry 2 uA each, twice the bias cell's unit. In Φ2 the 
 
 `model/ardenz_model.sv` is a real-number model of the analog macro, driven by the same control as the transistors. The core gives VBE and ΔVbe of QA and QB from a table at the corner, and each period integrates (VBE_A + VBE_B) − k·(ΔVbe_A + ΔVbe_B), with the + half's units on ΔVbe_A and the − half's on ΔVbe_B. The DAC units carry their measured ratios. Integrator 1 has finite gain, a leak, an offset, a reset residue and a swing limit, integrator 2 the same with its measured a2, and the comparator an offset on y1 + y2. The model's decisions go through the same back end as the transistors'.
 
-`ardenz/parameters.py` measures every parameter at the corner (or mismatch sample) from block benches in 134 to 165 CPU-seconds (runs by hand over the corners and the 30 seeds), about 105 of them in the fine cycles: QA and QB at I and 5I over −40 to 125 C in 5 C steps (one deck, SWAP low and then high), the DAC's charge per unit through its own switches, both OTAs' gain and swing, the comparator's threshold, and eight fine cycles of the DAC, both integrators, the comparator and the macro's phase generator with the pair swapping. The fine cycles run with every feedback decision forced, at k_lo with the feedback group off and on, so the fit of integrator 1's gain per period, leak and offset needs no balance of the loop. That offset carries what moves the fine loop's balance away from the core's operating point. Here it is mostly the load of the comparator's and integrator 2's input switches on y1 between PH2 falling and PH2D opening Cint1, which the OTA cannot restore in that time. `doc/failures.rst` records how that was found, and that the bench does not find the whole shift at the slow corner. A core beyond the SAR's last code converts as the macro would, with the SAR at code 31 and the fine loop overloaded, and the model bench prints its error. Every parameter deck expands the bias, the core, the comparator, the DAC halves, both integrators and the phase generator in that order, idle where a deck does not use them, so that the figures of one mismatch sample describe one die. A parameter that no bench measures is named as an assumption in the model (the summing-node capacitance over Cint1, 17.5, and the phase-edge delay).
+`ardenz/parameters.py` measures every parameter at the corner (or mismatch sample) from block benches in 107 to 169 CPU-seconds (CI run on commit 8c87844, corners and 30 seeds), 75 to 114 of them in the fine cycles: QA and QB at I and 5I over −40 to 125 C in 5 C steps (one deck, SWAP low and then high), the DAC's charge per unit through its own switches, both OTAs' gain and swing, the comparator's threshold, and eight fine cycles of the DAC, both integrators, the comparator and the macro's phase generator with the pair swapping. The fine cycles run with every feedback decision forced, at k_lo with the feedback group off and on, so the fit of integrator 1's gain per period, leak and offset needs no balance of the loop. That offset carries what moves the fine loop's balance away from the core's operating point. Here it is mostly the load of the comparator's and integrator 2's input switches on y1 between PH2 falling and PH2D opening Cint1, which the OTA cannot restore in that time. `doc/failures.rst` records how that was found, and that the bench does not find the whole shift at the slow corner. A core beyond the SAR's last code converts as the macro would, with the SAR at code 31 and the fine loop overloaded, and the model bench prints its error. Every parameter deck expands the bias, the core, the comparator, the DAC halves, both integrators and the phase generator in that order, idle where a deck does not use them, so that the figures of one mismatch sample describe one die. A parameter that no bench measures is named as an assumption in the model (the summing-node capacitance over Cint1, 17.5, and the phase-edge delay).
 
 Run the model bench by hand at one corner, or at a mismatch sample:
 
