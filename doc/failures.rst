@@ -444,11 +444,12 @@ backwards, and tests cover both.
 Planted-fault run out of time
 -----------------------------
 
-The first CI run of the final swapped-core landing (commit 0a746e9) ended its
-spec check open, on the pending rows alone, but failed the faults check: the run that
-plants core_swap_pin had not finished after 60 minutes. Sign-off judges a
-planted fault on one job, so the 30 mismatch samples of the model bench ran
-one after another at about 150 CPU-seconds each, some 75 minutes in all.
+The first CI run of the final swapped-core landing (commit 0a746e9) ended
+its spec check open, on the pending rows alone, but failed the faults
+check: the run that plants core_swap_pin had not finished after 60
+minutes. Sign-off judges a planted fault on one job, so the 30 mismatch
+samples of the model bench run one after another, at 107 to 169
+CPU-seconds each in the CI run on commit 8c87844, 54 to 85 minutes in all.
 About two thirds of each run is the fine-cycle deck, which spent 4,700 of its
 5,900 time points at typical, seed 1, in the edge sequences at the ends of
 the phases. A cheaper deck was tried: Newton's tolerance kept at reltol
@@ -458,7 +459,8 @@ end of each period moved by at most 10 uV, and the corners' trimmed errors
 by at most 0.002 C, but seeds 11 and 15 of the 30 then stopped with
 "timestep too small" on QA at a phase edge, so the deck stays as it was.
 The sign-off configuration now sets patience = 2, which gives a fault run
-120 minutes.
+120 minutes; in the CI run on commit 8c87844 the faults check took 53
+minutes.
 
 ngspice's VBIC convergence test compares each linearised branch current of
 the transistor (the epi-layer and substrate currents among them) with the

@@ -51,7 +51,7 @@ Every figure below comes from the run of `.ci/run` on a fresh clone of commit 8c
 
 Each conversion starts from power-down, with VDDA ramped up from zero. The converted X agrees with the core's two-state operating point within 0.0065 at every corner, with n as the operating point predicts, and the core at the end of the wake-up wait sits within 0.22 mV of its operating point in state B. The converting current rose from 26.1 to 33.2 uA, because the core's unit sources now carry 2 uA. The model reads within 0.0046 of the transistors, and at the slow corner its shift still has no cause (doc/failures.rst). With the pair swapped, the trimmed error over the 30 mismatch samples is 0.266 C worst, against 1.66 C with the fixed pair, inside the 0.5 C share that the error budget leaves for mismatch. The one-point trim over the same samples reaches 1.225 C, so that stretch row is missed. Whole conversions at mismatch seeds 8 and 26 read X about 0.019 below their own core, and seed 24, with the 6 us ramp, 0.0085 below (doc/conversions.rst). The phase gaps and the coarse-decision budget are not met and stand in `signoff/pending` with their reasons, with every other open item.
 
-One conversion with the model beside it took 2,609 to 2,663 CPU-seconds in that CI run (3,128 to 3,179 in the CI run on commit 81de1a5, on a busier machine), against 1,323 to 1,409 with the fixed pair, and a model bench run took 107 to 169 CPU-seconds. The spec check took 2,930 s and the planted faults 3,196 s, most of it the 30 model-bench samples of core_swap_pin on one job.
+One conversion with the model beside it took 2,609 to 2,663 CPU-seconds in that CI run (3,128 to 3,179 in the CI run on commit 81de1a5), against 1,323 to 1,409 with the fixed pair, and a model bench run took 107 to 169 CPU-seconds. The spec check took 2,930 s and the planted faults 3,196 s, most of it the 30 model-bench samples of core_swap_pin on one job.
 
 `make convert` on a fresh clone of commit 8c87844 with an empty HOME (schematic netlists) printed X = 15.92475, x_error = −0.00671 against the core's operating point at 15.93146, μ = 0.354875, x_model = 15.92522 and T = 27.063 C at typical. The same command on commit 81de1a5 had printed x_error = −0.00644, before the operating-point deck printed its voltages at 10 digits.
 
@@ -199,6 +199,6 @@ The planted faults are patches that sign-off applies to a copy of the project:
 | `logic_dtag_reset` | the decision tag is left out of the asynchronous reset | logic_reset |
 | `logic_fine_weight` | the fine sum adds the count of ones from before each decision, so dj weighs 127 − j | logic_bench |
 
-Sign-off judges each planted fault on one job. The core_swap_pin run reruns the model bench at its 30 mismatch samples one after another, about 75 minutes, so `signoff/ardenz.toml` sets `patience = 2`, which doubles every time-out of the run, the 60 minutes of a fault run among them.
+Sign-off judges each planted fault on one job. The core_swap_pin run reruns the model bench at its 30 mismatch samples one after another, 107 to 169 CPU-seconds each (53 minutes in all in the CI run on 8c87844; the CI run on 0a746e9 had not finished it in 60), so `signoff/ardenz.toml` sets `patience = 2`, which doubles every time-out of the run, the 60 minutes of a fault run among them.
 
 Benches outside sign-off, run by hand: `benches/coreload.sp` (VBEL at the sampling instant after 16 units and the Vbe unit join), `benches/timing.sp` (phase edges and control latches) and `benches/comparator.sp` (delay, decision and offset). `make crossed` runs the short benches at corners that cross process, supply and temperature, and `doc/crossed.rst` records what they gave. `doc/conversions.rst` records whole conversions run by hand at 0 C, 100 C and a crossed corner.
