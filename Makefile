@@ -41,21 +41,29 @@ $(CONTROL): rtl/ardenz_cosim.v rtl/ardenz_control.sv
 	cd $(@D) && ngspice vlnggen ../../rtl/ardenz_cosim.v ../../rtl/ardenz_control.sv > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	@test -s $@ || { cat $(@D)/vlnggen.log; exit 1; }
 
-# Magic layout of the first integrator, drawn by its script
+# Magic layouts, each drawn by its own script
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT := build/layout/integrator1.gds
+LAYOUTS := build/layout/integrator1.gds build/layout/core.gds
 .PHONY: layout layout-picture
 
-layout: $(LAYOUT)
+layout: $(LAYOUTS) build/extracted-core/core.spice
 
-$(LAYOUT): layout/integrator1.tcl
-	@mkdir -p $(@D) && rm -f $@ $(@D)/*.mag
-	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/integrator1.tcl > magic.log 2>&1 < /dev/null || { cat magic.log; exit 1; }
-	@test -s $@ || { cat $(@D)/magic.log; echo "magic wrote no $@"; exit 1; }
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D) && rm -f $@ $(@D)/$*.mag
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl > $*.log 2>&1 < /dev/null || { cat $*.log; exit 1; }
+	@test -s $@ || { cat $(@D)/$*.log; echo "magic wrote no $@"; exit 1; }
 
-# Picture of the layout for the documents
-layout-picture: $(LAYOUT)
-	$(PYTHON_EXE) layout/plot.py $(LAYOUT) doc/integrator1_layout.png
+# The core's extraction with the schematic's selft=0 on every npn13G2, because
+# Magic extracts the HBTs with their emitter size alone and the kit's default
+# would turn self-heating back on
+build/extracted-core/core.spice: build/layout/core.gds build/cells/core.spice ardenz/extracted.py
+	signoff extract -D core_netlist= --out build/extracted-core/log signoff/core.toml core
+	python3 -m ardenz.extracted build/extracted/core.spice $@
+
+# Pictures of the layouts for the documents
+layout-picture: $(LAYOUTS)
+	$(PYTHON_EXE) layout/plot.py build/layout/integrator1.gds doc/integrator1_layout.png
+	$(PYTHON_EXE) layout/plot.py build/layout/core.gds doc/core_layout.png
 
 convert: venv cells rtl
 	$(PYTHON) -m ardenz.convert_bench --corner typical --trim
