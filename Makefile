@@ -46,7 +46,8 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := build/layout/integrator1.gds build/layout/core.gds
 .PHONY: layout layout-picture
 
-layout: $(LAYOUTS) build/extracted-core/core.spice
+# The layouts' configurations also simulate the bias cell's schematic netlist
+layout: cells $(LAYOUTS) build/extracted-core/core.spice
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D) && rm -f $@ $(@D)/$*.mag

@@ -472,3 +472,32 @@ falls. In seed 17's stop at reltol 1e-3 (2.52 us, the same place in the
 period) QA's node moved smoothly up to the stop, so the stop is numerical,
 and where it falls moves with every tolerance tried (runs by hand at
 typical on the fine-cycle deck).
+
+Core layout
+-----------
+
+The first cut of ``layout/core.tcl`` failed DRC in three places. The
+cap_cmim units of column two were stacked with their Metal5 plates touching,
+which left their TopMetal1 plates 1.6 um apart against the 1.64 um of TM1.b,
+so every stacked plate now keeps 0.6 um from the next. The driver PMOS well
+broke NW.e1, because its edge was set 0.7 um from the centre of each end tap,
+which left 0.4 um beyond the tap's diffusion against 0.62 um, and LU.a,
+because the P+ diffusion of MPW2, 8 um long, lay more than 20 um from the end
+taps. The well now ends 0.7 um beyond the taps' diffusion, and two more taps
+stand beside MPW2.
+
+LVS then found the top plates of CDL and CDH unconnected. Magic's cap_cmim
+generator clips each side to 30 um unless its own wmax and lmax are raised,
+so the 36 um capacitors came out at 30 um and their TopMetal1 exits, placed
+for 36 um, ended short of the plates. The script now passes the size as the
+limit, and the KLayout deck allows up to 5625 um² per MIM.
+
+Magic extracts the npn13G2 instances with their emitter size alone
+(``XQA na na VSS VSS npn13g2 nx=1``), so the kit's default selft=1 would have
+turned self-heating back on in every extracted bench while the schematic runs
+selft=0. The Makefile therefore copies signoff's extraction to
+``build/extracted-core/core.spice`` with selft=0 added to each npn13G2 line
+(``ardenz/extracted.py``), and ``signoff/core.toml`` names that copy as the
+core's extracted netlist. ``signoff extract`` writes no netlist for a layout
+that does not match its schematic, so the planted core_qb_node fault remakes
+only the GDS, and LVS catches it there.

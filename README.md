@@ -77,8 +77,8 @@ Other targets:
 
 | target | what it does |
 |---|---|
-| `make layout` | draws integrator 1 with `layout/integrator1.tcl` in Magic and writes `build/layout/integrator1.gds` |
-| `make layout-picture` | renders `doc/integrator1_layout.png` from that GDS with KLayout |
+| `make layout` | draws integrator 1 and the core with `layout/integrator1.tcl` and `layout/core.tcl` in Magic, writes `build/layout/integrator1.gds` and `build/layout/core.gds`, and writes the core's extraction with selft=0 on its npn13G2 instances to `build/extracted-core/core.spice` |
+| `make layout-picture` | renders `doc/integrator1_layout.png` and `doc/core_layout.png` from those GDS files with KLayout |
 | `make crossed` | runs each block's shortest bench at the crossed corners and rewrites `doc/crossed.rst` (about 20 CPU-minutes, outside CI) |
 | `make mismatch` | converts mismatch seeds 8, 24 and 26 at typical side by side in `build/mismatch/` and prints each seed's x_error against its own operating point (about 45 CPU-minutes each, outside CI) |
 | `make datasheet` | rewrites `doc/datasheet.rst` and its plots from the sign-off outputs in `build/signoff/`; `make check` runs it after the sign-off |
@@ -95,7 +95,7 @@ Other targets:
 | `ardenz/` | the back end (decimation, μ, trim), the modulator model, the command benches, the model's parameter benches and runner, and the datasheet script |
 | `tests/` | pytest tests, with test inputs in `tests/cases/`, the logic's Icarus benches in `tests/logic/` and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `layout/` | the Magic Tcl script of integrator 1 and its picture script |
+| `layout/` | the Magic Tcl scripts of integrator 1 and the core, and their picture script |
 | `doc/` | the datasheet and its plots, the design review table, the design failures, the crossed corners, hand conversions and the layout picture |
 
 ## Conversion
@@ -169,7 +169,7 @@ python3 -m ardenz.model_bench --corner typical --seed 3
 
 ## Sign-off
 
-`signoff/ardenz.toml` (kind models) holds every row of `signoff/ardenz.limits.toml`, a copy of the locked limits, and the project's own rows for the phase gaps, the coarse-decision offset, the swap settling and the share of the temperature error left for mismatch. The leaf cells are its cells, and the benches include `spice/ardenz.spice` where they need the whole macro. Integrator 1 has its layout key there, so every bench that holds it simulates the extracted layout. `signoff/integrator1.toml` (kind analog) holds the drawn integrator 1 to zero DRC errors and an LVS match, and runs the offset row on its extraction. `signoff/pending` lists every row that is not met yet and every part of the specification that is not built yet, and CI prints it.
+`signoff/ardenz.toml` (kind models) holds every row of `signoff/ardenz.limits.toml`, a copy of the locked limits, and the project's own rows for the phase gaps, the coarse-decision offset, the swap settling and the share of the temperature error left for mismatch. The leaf cells are its cells, and the benches include `spice/ardenz.spice` where they need the whole macro. Integrator 1 has its layout key there, so every bench that holds it simulates the extracted layout. `signoff/integrator1.toml` (kind analog) holds the drawn integrator 1 to zero DRC errors and an LVS match, and runs the offset row on its extraction. `signoff/core.toml` (kind analog) does the same for the drawn core and runs vbe_settling_enable on its extraction at both temperature ends of every corner. `signoff/pending` lists every row that is not met yet and every part of the specification that is not built yet, and CI prints it.
 
 The benches are:
 
@@ -192,6 +192,7 @@ The planted faults are patches that sign-off applies to a copy of the project:
 | fault | slip | caught by |
 |---|---|---|
 | `bias_startup_gate` | the bias cell's start-up kick transistor has its gate on VSS instead of the sense node | bias_settling_enable |
+| `core_qb_node` | QB's collector and base are wired to NA instead of NB in the core's layout | LVS of `signoff/core.toml` |
 | `core_source_ratio` | two of the five steered cascodes (MPCF4, MPCF5) drain into VDUM, so the core runs at 3:1 and X (about 34 at −40 C) leaves the SAR range at the cold end | trimmed_error, through the model bench, at every corner |
 | `core_swap_pin` | the gates that SWAP drives inside the core are tied to VDDA, its power-down level, so the pair never swaps | mismatch_budget, through the model bench over 30 mismatch samples |
 | `dac_unit_plate` | the bottom plate of the one-unit DAC group is wired to VDUM, so the group moves no charge and X reads one high wherever k_lo is odd | trimmed_error, through the model bench, at every corner |
