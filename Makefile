@@ -109,12 +109,30 @@ crossed: venv cells rtl
 test: venv
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration at once, each into its own log. The macro's spec check
+# keeps only three cores busy while its conversions run, so the drawn blocks'
+# configurations run beside it.
+SIGNOFF_LOGS := build/signoff-logs
+
 signoff: venv cells rtl layout
+	@rm -rf $(SIGNOFF_LOGS) && mkdir -p $(SIGNOFF_LOGS)
 	@for config in $(CONFIGS); do \
-	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
-	cat signoff/pending
+	  name=$$(basename $$config .toml); \
+	  echo "signoff run $$config (log in $(SIGNOFF_LOGS)/$$name.log)"; \
+	  ( start=$$(date +%s); signoff run $$config > $(SIGNOFF_LOGS)/$$name.log 2>&1; \
+	    echo $$? > $(SIGNOFF_LOGS)/$$name.status; \
+	    echo $$(( $$(date +%s) - start )) > $(SIGNOFF_LOGS)/$$name.seconds ) & \
+	done; \
+	wait
+	@failed=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "==== signoff run $$config"; cat $(SIGNOFF_LOGS)/$$name.log; \
+	  seconds=$$(cat $(SIGNOFF_LOGS)/$$name.seconds 2>/dev/null || echo unknown); \
+	  echo "==== $$name took $$seconds s"; \
+	  if [ "$$(cat $(SIGNOFF_LOGS)/$$name.status 2>/dev/null)" != 0 ]; then failed=1; fi; \
+	done; \
+	cat signoff/pending; \
+	exit $$failed
 
 check: test signoff
 	$(MAKE) datasheet

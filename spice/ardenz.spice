@@ -48,14 +48,15 @@ xint1 VDDA VSS SUMP SUMN Y1P Y1N PH1 PH2 PH2D rst1_q VBN VBNC VBP VBPC VCM pre_h
 xint2 VDDA VSS Y1P Y1N Y2P Y2N PH1 PH2 rst2_q VBN VBNC VBP VBPC VCM pre_h integrator2
 xcmp VDDA VDDD VSS Y1P Y1N Y2P Y2N STROBE PH1 PH2 BSD BSDB DOUT comparator
 
-* wire loads outside the drawn integrator1, estimates until the other blocks are drawn
-* (the extraction of integrator1 carries 17 to 18 fF on its inputs, 19 fF on its outputs
-* and 5 to 7 fF on each phase line, which these no longer count)
+* wire loads outside the drawn integrator1 and core, estimates until the other blocks
+* are drawn (the extraction of integrator1 carries 17 to 18 fF on its inputs, 19 fF on
+* its outputs and 5 to 7 fF on each phase line, and the core's 38 fF on VBEL and VBEH,
+* 44 fF on VDUM and 23 fF on SWAP, which these no longer count)
 cw_sump SUMP VSS 43f
 cw_sumn SUMN VSS 42f
-cw_vbel VBEL VSS 150f
-cw_vbeh VBEH VSS 100f
-cw_vdum VDUM VSS 150f
+cw_vbel VBEL VSS 112f
+cw_vbeh VBEH VSS 62f
+cw_vdum VDUM VSS 106f
 cw_y1p  Y1P  VSS 11f
 cw_y1n  Y1N  VSS 11f
 cw_y2p  Y2P  VSS 30f
@@ -66,6 +67,6 @@ cw_ph1d PH1D VSS 120f
 cw_ph2d PH2D VSS 113f
 cw_bsd  BSD  VSS 40f
 cw_bsdb BSDB VSS 40f
-cw_swap SWAP VSS 30f
+cw_swap SWAP VSS 7f
 
 .ends ardenz
