@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import backend, corners, crossed, gaps, model
+from . import backend, corners, crossed, gaps, model, swing
 from .decisions import Record, RecordError
 from .spice import ROOT, SimulationError, child_seconds, command, run, values
 
@@ -33,6 +33,8 @@ GMIN = 1e-11
 RSHUNT = 1e12
 NUMERICS = f"gmin={GMIN} rshunt={RSHUNT}"
 PHASE_LINES = "xdut.ph1 xdut.ph1d xdut.ph2 xdut.ph2d xdut.strobe xdut.swap"
+# QA's own node, a labelled net in the core's schematic and layout alike
+SWING_NODES = "xdut.xcore.na xdut.vbel xdut.vbeh"
 STOP = START + 149 * PERIOD
 # The core is compared with its operating point this many periods into the
 # wake-up wait, before PRE falls; both must show one die in state B.
@@ -160,7 +162,7 @@ set num_threads=1
 
 def conversion_deck(header, netlist, ramp=RAMP):
     """One conversion from power-down to EN falling."""
-    control = f"""save m_dbit m_dtag m_busy EN i(vdda) xdut.vbel xdut.vbeh {PHASE_LINES}
+    control = f"""save m_dbit m_dtag m_busy EN i(vdda) {SWING_NODES} {PHASE_LINES}
 tran 500n {STOP} uic
 meas tran t_on when v(m_busy)=0.5 rise=1
 meas tran t_off when v(m_busy)=0.5 fall=1
@@ -180,6 +182,7 @@ echo "vbeh_wait = $&vbeh_wait"
 rusage all
 wrdata record.txt m_dtag m_dbit
 wrdata phases.txt {PHASE_LINES}
+wrdata swing.txt {SWING_NODES}
 wrdata supply.txt i(vdda)
 """
     return macro_deck(header, netlist, "Ardenz one conversion", True, control, options=NUMERICS, ramp=ramp)
@@ -256,9 +259,10 @@ def main(argv=None):
     record = Record.from_stream(read_decisions(folder / "record.txt"))
     (folder / "decisions.txt").write_text(record.text())
 
-    # Time the phase edges in the middle of the fine cycles
+    # Time the phase edges and the swap of QA in the middle of the fine cycles
     window = START + (18 + 64) * PERIOD - PERIOD / 4
     phase = gaps.measure(folder / "phases.txt", vdd, window, window + PERIOD)
+    swap_swing = swing.measure(folder / "phases.txt", folder / "swing.txt", vdd, window, window + PERIOD)
 
     x = backend.ratio(record)
     print(f"x = {x:.5f}")
@@ -273,6 +277,7 @@ def main(argv=None):
     print(f"idd_ua = {-sim['idd'] * 1e6:.3f}")
     print(f"gap_min_ns = {phase.smallest * 1e9:.2f}")
     print(f"sequence_ns = {phase.sequence * 1e9:.2f}")
+    print(f"swap_swing = {swap_swing:.4f}")
 
     # Model at the same corner and temperature, from its own block parameters
     print("convert: model at the same corner", flush=True)

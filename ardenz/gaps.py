@@ -41,12 +41,12 @@ def line_name(vector):
     return name.split(".")[-1].upper()
 
 
-def read_waveform(path):
-    """Time and the six lines from a wrdata file, in the order of LINES.
+def read_waveform(path, lines=LINES):
+    """Time and the named lines from a wrdata file, in the order given.
 
     Takes ngspice's default layout (a time column before every vector) or one
     time column (wr_singlescale). A first line of names (wr_vecnames) is
-    checked against LINES.
+    checked against the lines.
     """
     path = Path(path)
     if not path.is_file():
@@ -64,7 +64,7 @@ def read_waveform(path):
     if data.size == 0:
         raise GapError(f"{path}: the waveform holds no samples")
 
-    count = len(LINES)
+    count = len(lines)
     if data.shape[1] == 2 * count:
         time = data[:, 0]
         for column in range(2, 2 * count, 2):
@@ -75,13 +75,18 @@ def read_waveform(path):
     elif data.shape[1] == count + 1:
         time, levels = data[:, 0], data[:, 1:]
         vectors = names[1:] if names else None
+        # Reject fewer lines in the default layout, which can have as many columns
+        for column in range(1, count + 1):
+            if np.allclose(data[:, column], time, rtol=0, atol=1e-15):
+                raise GapError(f"{path}: column {column + 1} repeats the time, so the file holds fewer lines "
+                               f"than {', '.join(lines)}")
     else:
         raise GapError(f"{path}: {data.shape[1]} columns, expected {2 * count} or {count + 1} "
-                       f"for {', '.join(LINES)}")
+                       f"for {', '.join(lines)}")
     if names is not None:
         if len(names) != data.shape[1]:
             raise GapError(f"{path}: {len(names)} names for {data.shape[1]} columns")
-        for vector, line in zip(vectors, LINES):
+        for vector, line in zip(vectors, lines):
             if line_name(vector) != line:
                 raise GapError(f"{path}: column {vector} stands where {line} is expected")
     if not np.all(np.isfinite(data)):

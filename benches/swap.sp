@@ -61,7 +61,7 @@ cw_vdum vdum 0 150f
 .option method=gear reltol=1e-6 vntol=1e-9 abstol=1e-14 gmin=1e-11
 .control
 set num_threads=1
-save vdda vbel vbeh ph1d ph2d swap
+save vdda vbel vbeh ph1d ph2d swap xcore.na
 tran 20n 190.5u uic
 echo ""
 
@@ -71,6 +71,10 @@ meas tran vbel_a find v(vbel) at=159.999u
 meas tran vbeh_a find v(vbeh) at=159.999u
 meas tran vbel_b find v(vbel) at=189.999u
 meas tran vbeh_b find v(vbeh) at=189.999u
+
+* QA's own node at the same instants, VBE at I in state A and at 5I in state B
+meas tran na_a find v(xcore.na) at=159.999u
+meas tran na_b find v(xcore.na) at=189.999u
 
 * largest residue at the same instant of each of the 20 periods
 let worst = 0
@@ -97,6 +101,7 @@ let settle_uv = worst * 1e6
 let xa = vbel_a / (vbeh_a - vbel_a)
 let xb = vbel_b / (vbeh_b - vbel_b)
 let xsw = (vbel_a + vbel_b) / (vbeh_a - vbel_a + vbeh_b - vbel_b)
+let swap_swing = (na_b - na_a) / ((vbeh_a - vbel_a + vbeh_b - vbel_b) / 2)
 echo "settle_uv = $&settle_uv"
 echo "vbel_a = $&vbel_a"
 echo "vbeh_a = $&vbeh_a"
@@ -105,6 +110,9 @@ echo "vbeh_b = $&vbeh_b"
 echo "x_a = $&xa"
 echo "x_b = $&xb"
 echo "x_swapped = $&xsw"
+echo "na_a = $&na_a"
+echo "na_b = $&na_b"
+echo "swap_swing = $&swap_swing"
 shell $ROOT/benches/cputime.sh
 .endc
 .end

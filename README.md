@@ -123,6 +123,8 @@ SWAP comes from a latch in the phase generator that PH2 sets and PH1 clears, so 
 
 The + half's ΔVbe units move from VBEL in Φ1 to VBEH in Φ2 (QA at I, then QA at 5I), and the − half's from VBEH to VBEL (QB at 5I, then QB at I). Every period, coarse steps included, therefore integrates Cs·[(VBE_A + VBE_B) − k·(ΔVbe_A + ΔVbe_B)], and the logic, the coarse steps and the decimation are unchanged. X of the core's operating point is (VBE_A + VBE_B)/(ΔVbe_A + ΔVbe_B), from two DC operating points with SWAP low and high, wherever a bench prints it.
 
+With nominal devices QA and QB are equal, so X at a corner cannot show a pair that never swaps. The convert and swap benches therefore print swap_swing, the step of QA's own node NA from the end of Φ1 to the end of Φ2 divided by VBEH − VBEL averaged over both phase ends. It is near 1 when the pair swaps and near 0 when it does not. The nodes are read just before the edge sequence that closes each phase, 10 ns before PH1 or PH2 falls in one fine period of the conversion (the period whose phase gaps are timed), and 1 ns before the clock edge that ends each long phase in the swap bench. NA is a labelled net of the core, so the probe holds for its extraction.
+
 The core's unit sources carry 2 uA each, twice the bias cell's unit. In Φ2 the − half's ΔVbe units dump their charge onto VBEL, which then carries about 7 pF, and at 1 uA the diode did not bring VBEL back within 0.7 uV by the sampling instant at the slow corner (`doc/failures.rst`).
 
 ## Interfaces of the macro
@@ -169,14 +171,15 @@ python3 -m ardenz.model_bench --corner typical --seed 3
 
 ## Sign-off
 
-`signoff/ardenz.toml` (kind models) holds every row of `signoff/ardenz.limits.toml`, a copy of the locked limits, and the project's own rows for the phase gaps, the coarse-decision offset, the swap settling and the share of the temperature error left for mismatch. The leaf cells are its cells, and the benches include `spice/ardenz.spice` where they need the whole macro. Integrator 1 has its layout key there, so every bench that holds it simulates the extracted layout. `signoff/integrator1.toml` (kind analog) holds the drawn integrator 1 to zero DRC errors and an LVS match, and runs the offset row on its extraction. `signoff/pending` lists every row that is not met yet and every part of the specification that is not built yet, and CI prints it.
+`signoff/ardenz.toml` (kind models) holds every row of `signoff/ardenz.limits.toml`, a copy of the locked limits, and the project's own rows for the phase gaps, the coarse-decision offset, the swap settling, the swap swing, the core's trimmed error over mismatch and the share of the temperature error left for mismatch. The leaf cells are its cells, and the benches include `spice/ardenz.spice` where they need the whole macro. Integrator 1 has its layout key there, so every bench that holds it simulates the extracted layout. `signoff/integrator1.toml` (kind analog) holds the drawn integrator 1 to zero DRC errors and an LVS match, and runs the offset row on its extraction. `signoff/pending` lists every row that is not met yet and every part of the specification that is not built yet, and CI prints it.
 
 The benches are:
 
 | bench | what it runs |
 |---|---|
-| convert | the whole macro and the control logic (Verilator through d_cosim, outputs through kit buffers) from power-down through one conversion, then the back end and the phase gaps of one fine period; it fails if the core at the end of the wake-up wait is more than 0.5 mV from its operating point in state B |
-| swap | bias, core, both DAC halves at their heaviest code and the phase generator from a supply ramp, 20 periods and then one 30 us period; VBEL and VBEH at every sampling instant against their values at the end of the long phases |
+| convert | the whole macro and the control logic (Verilator through d_cosim, outputs through kit buffers) from power-down through one conversion, then the back end, the phase gaps and the swap swing of one fine period; it fails if the core at the end of the wake-up wait is more than 0.5 mV from its operating point in state B |
+| swap | bias, core, both DAC halves at their heaviest code and the phase generator from a supply ramp, 20 periods and then one 30 us period; VBEL and VBEH at every sampling instant against their values at the end of the long phases, and the swap swing of the long period |
+| core_mismatch | bias and core at their DC operating points in both states at 0, 100, −40 and 125 C (reltol 1e-6), then `ardenz.core_error`: μ with the back end's α, the two-point trim at 0 and 100 C and the worst error at −40 and 125 C, 30 mismatch samples |
 | wakeup, powerup | bias and core with their static DAC load, from EN and from the end of a 100 us supply ramp |
 | standby | the whole macro powered down with the bench clock running |
 | offset | integrator 1 with its DAC load and the bias cell, zero input, 30 mismatch samples |
