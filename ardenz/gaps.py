@@ -114,8 +114,8 @@ def crossings(time, level, threshold):
     return [at(i) for i in rising], [at(i) for i in falling]
 
 
-def measure(path, supply, start, stop):
-    """Smallest gap and longest edge sequence in one period, in seconds."""
+def read_window(path, supply, start, stop):
+    """Phase lines of a record that covers the window from start to stop."""
     if not supply > 0:
         raise GapError(f"supply {supply!r} is not a positive voltage")
     if not stop > start:
@@ -124,6 +124,12 @@ def measure(path, supply, start, stop):
     if start < time[0] or stop > time[-1]:
         raise GapError(f"{path}: window {start:g} to {stop:g} s is outside the waveform "
                        f"({time[0]:g} to {time[-1]:g} s)")
+    return time, levels
+
+
+def measure(path, supply, start, stop):
+    """Smallest gap and longest edge sequence in one period, in seconds."""
+    time, levels = read_window(path, supply, start, stop)
 
     # Find each line's edges inside the window
     inside = (time >= start) & (time <= stop)

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from .gaps import LINES, GapError, crossings, read_waveform
+from .gaps import LINES, GapError, crossings, read_waveform, read_window
 
 NODES = ("NA", "VBEL", "VBEH")
 
@@ -13,15 +13,7 @@ LEAD = 10e-9
 
 def phase_ends(path, supply, start, stop):
     """Times at which PH1 and PH2 fall inside the window."""
-    if not supply > 0:
-        raise GapError(f"supply {supply!r} is not a positive voltage")
-    if not stop > start:
-        raise GapError(f"window {start!r} to {stop!r} is empty")
-    time, levels = read_waveform(path)
-    if start < time[0] or stop > time[-1]:
-        raise GapError(f"{path}: window {start:g} to {stop:g} s is outside the waveform "
-                       f"({time[0]:g} to {time[-1]:g} s)")
-
+    time, levels = read_window(path, supply, start, stop)
     inside = (time >= start) & (time <= stop)
     ends = []
     for line in ("PH1", "PH2"):
