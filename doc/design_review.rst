@@ -349,3 +349,92 @@ netlists); the README's results table gives the CI run.
        was built.
      - The short deck's runs in ``doc/failures.rst``, and the conversions
        at every corner.
+
+Review of the fourth landing and of the core layout
+---------------------------------------------------
+
+The landed macro with the swapped pair was read again, and the plan's core
+layout was then reviewed against the core's netlist. These rows carry both
+sets of cases. A run named here is a bench of ``signoff/ardenz.toml`` or of
+``signoff/core.toml``, and the README's results table gives the CI run that
+made each figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - At the slow corner SWAP falls 1.4 ns before PH1D rises and rises
+       10 ns before PH2D, while the steering and the sense switches take
+       about 15 ns, so the DAC plates join VBEL while the sense switches are
+       still open and VBEL dips 29 to 36 mV before the diode recovers it.
+     - minor
+     - Not fixed yet. It belongs to the phase gaps, which must put SWAP's
+       edge and the sense switches' reconnection at least 20 ns before the
+       plates join. The residue at the sampling instant stays inside the
+       swap-settling row.
+     - phase_gap, still pending, and swap_settling (SETTLE).
+   * - CR1
+     - Once the core is drawn and its layout key is in the macro's
+       configuration, a fault that patches the core's schematic no longer
+       reaches the macro's figures, and LVS alone catches it.
+     - serious
+     - core_source_ratio and core_swap_pin patch ``cells/core.sch`` and
+       ``layout/core.tcl`` with the same slip, and their builds remake the
+       netlists, the layout and the extraction, so LVS still matches.
+     - core_source_ratio, caught by trimmed_error at every corner, and
+       core_swap_pin, caught by core_mismatch in ``signoff/core.toml``
+       (FAULTS).
+   * - CR2
+     - The core's mismatch deck drives SWAP itself and nominal QA and QB are
+       equal, so no corner figure sees a SWAP line that is tied or stuck in
+       the phase generator or the macro's wiring.
+     - serious
+     - The convert and swap benches print swap_swing, the step of QA's own
+       node between the ends of Φ1 and Φ2 over the mean of VBEH − VBEL at
+       both ends. It is about 1 with the pair swapping and 0 when it never
+       swaps.
+     - swap_swing of convert and swap_swing_core of swap, each within 0.9
+       to 1.1 at every corner (SWING).
+   * - CR3
+     - Magic extracts the npn13G2 with its emitter size alone, so the kit's
+       default selft=1 returns in the extraction while the schematic runs
+       selft=0, worth about 0.02 of X at 27 C.
+     - serious
+     - ``make layout`` copies signoff's extraction of the core with selft=0
+       added to each npn13G2 line (``ardenz/extracted.py``), and both
+       configurations name that copy as the core's extracted netlist. Every
+       deck therefore runs selft=0.
+     - ``tests/test_extracted.py``, and the instance lines of the netlist
+       that signoff simulates, which carry selft=0 on all five npn13G2.
+   * - CR4
+     - The plan's start-up budget added up past its limit (bias 20 us and
+       Vbe 5 us more at slow, −40 C).
+     - minor
+     - The budget is now bias 12 us and Vbe 15 us at slow, −40 C. Only the
+       budget was wrong.
+     - vbe_settling_enable on the extracted core in ``signoff/core.toml``
+       and bias_settling_enable in the macro (WAKEUP).
+   * - CR5
+     - The CPU figures of the plan did not hold together, and a cap on
+       devices saves little, because most of a conversion's time is device
+       evaluation at about five Newton iterations a time point.
+     - minor
+     - The conversion keeps its 10-minute budget, and CI prints the time of
+       each configuration and of its spec and faults stages. One conversion
+       was profiled by stage (PROFILE).
+     - The CPU row of ``signoff/pending`` and the times that ``.ci/run``
+       prints.
+   * - CR6
+     - The core's mismatch row includes the core's own curvature, 0.13 C at
+       α = 8.76, so it is stricter than the budget's share for mismatch.
+     - minor
+     - The row is described as stricter than the share, and it uses the
+       back end's α through ``ardenz.core_error``.
+     - core_mismatch: 0.133 C with nominal devices at typical, and CORE30
+       worst over the 30 fixed seeds on the extracted core.

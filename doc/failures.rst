@@ -458,9 +458,12 @@ instead of 50 ns. It took about 60 CPU-seconds instead of 106, y1 at the
 end of each period moved by at most 10 uV, and the corners' trimmed errors
 by at most 0.002 C, but seeds 11 and 15 of the 30 then stopped with
 "timestep too small" on QA at a phase edge, so the deck stays as it was.
-The sign-off configuration now sets patience = 2, which gives a fault run
+The sign-off configuration then set patience = 2, which gave a fault run
 120 minutes; in the CI run on commit 8c87844 the faults check took 53
-minutes.
+minutes. That fault now patches the core's schematic and layout alike and
+is caught by the core's own mismatch row (``benches/core_mismatch.sp``, 30
+samples of a DC deck in ``signoff/core.toml``), so no planted fault reruns
+the model bench over the mismatch samples, and patience is gone.
 
 ngspice's VBIC convergence test compares each linearised branch current of
 the transistor (the epi-layer and substrate currents among them) with the

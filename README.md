@@ -169,6 +169,28 @@ python3 -m ardenz.model_bench --corner typical
 python3 -m ardenz.model_bench --corner typical --seed 3
 ```
 
+## Layout
+
+Integrator 1 and the bipolar core are drawn by Magic Tcl scripts (`layout/integrator1.tcl`, `layout/core.tcl`) that share their drawing helpers (`layout/procs.tcl`). Each is extracted with capacitance only and replaces its schematic in every macro bench. The other blocks are still simulated from their schematics, with the estimated wire loads of `spice/ardenz.spice` outside the drawn blocks.
+
+![Bipolar core layout](doc/core_layout.png)
+
+The core is 175 × 75 um. Its placement follows from what the trim cannot take out.
+
+| group | placement | reason |
+|---|---|---|
+| unit sources and cascodes | one row, each cascode above its source, in the order dummy, F1, F2, U, F3, F4, F5, D, dummy | the single source U lies 0.6 pitch from the centroid of the five, so a linear gradient barely moves the 1:5 ratio that sets ΔVbe |
+| steering pairs | above each cascode drain, the A and B devices mirrored about a well tap on that drain, each pair in its own well (its bodies sit on the drain) | NA and NB see equal parasitics, so both states see one load |
+| npn13G2 row | dummy, QA, QB (mirrored), QD, dummy, taken from the PDK's own npn13G2 cell, emitters on one wide Metal2 strap | QA and QB share their gradient, and no DAC current flows in their ground return |
+| sense switches, clamps and SWAP drivers | between the npn13G2 row and the capacitors | short VBEL and VBEH lines |
+| CDL, CDH, CDD, CNA, CNB | cap_cmim in two columns to the right | decoupling of the outputs and of each transistor's own node |
+
+The pins sit on the bottom edge in the order of the macro's wiring (VDDA, VSS, EN, SWAP, VBP, VBPC, VBEL, VBEH, VDUM). NA and NB are labelled, so benches probe them on the extraction as `xcore.na` and `xcore.nb`.
+
+Magic extracts each npn13G2 with its emitter size alone, which would leave the PDK's default selft=1 in the extraction while the schematic runs selft=0. `make layout` therefore copies signoff's extraction of the core to `build/extracted-core/core.spice` with selft=0 on each npn13G2 line (`ardenz/extracted.py`), and both configurations that simulate the core name that copy as its extracted netlist.
+
+![Integrator 1 layout](doc/integrator1_layout.png)
+
 ## Sign-off
 
 `signoff/ardenz.toml` (kind models) holds every row of `signoff/ardenz.limits.toml`, a copy of the locked limits, and the project's own rows for the phase gaps, the coarse-decision offset, the swap settling, the swap swing and the share of the temperature error left for mismatch. The leaf cells are its cells, and the benches include `spice/ardenz.spice` where they need the whole macro. Integrator 1 and the core have their layout keys there, so every bench that holds them simulates their extracted layouts. `signoff/integrator1.toml` (kind analog) holds the drawn integrator 1 to zero DRC errors and an LVS match, and runs the offset row on its extraction. `signoff/core.toml` (kind analog) does the same for the drawn core, and runs vbe_settling_enable at both temperature ends of every corner and the core's trimmed error over mismatch (core_mismatch) on its extraction. `signoff/pending` lists every row that is not met yet and every part of the specification that is not built yet, and CI prints it.
@@ -196,13 +218,15 @@ The planted faults are patches that sign-off applies to a copy of the project:
 |---|---|---|
 | `bias_startup_gate` | the bias cell's start-up kick transistor has its gate on VSS instead of the sense node | bias_settling_enable |
 | `core_qb_node` | QB's collector and base are wired to NA instead of NB in the core's layout | LVS of `signoff/core.toml` |
-| `core_source_ratio` | two of the five steered cascodes (MPCF4, MPCF5) drain into VDUM, so the core runs at 3:1 and X (about 34 at −40 C) leaves the SAR range at the cold end | trimmed_error, through the model bench, at every corner |
-| `core_swap_pin` | the gates that SWAP drives inside the core are tied to VDDA, its power-down level, so the pair never swaps | mismatch_budget, through the model bench over 30 mismatch samples |
+| `core_source_ratio` | two of the five steered cascodes (MPCF4, MPCF5) drain into VDUM in the core's schematic and layout alike, so the core runs at 3:1 and X (about 34 at −40 C) leaves the SAR range at the cold end | trimmed_error, through the model bench, at every corner |
+| `core_swap_pin` | the gates that SWAP drives inside the core are tied to VDDA, its power-down level, in the core's schematic and layout alike, so the pair never swaps | core_mismatch of `signoff/core.toml`, over 30 mismatch samples |
 | `dac_unit_plate` | the bottom plate of the one-unit DAC group is wired to VDUM, so the group moves no charge and X reads one high wherever k_lo is odd | trimmed_error, through the model bench, at every corner |
 | `integrator1_pair_drain` | the inner INP finger of integrator 1's input pair has its drain on the wrong half | LVS of `signoff/integrator1.toml` |
 | `logic_dtag_reset` | the decision tag is left out of the asynchronous reset | logic_reset |
 | `logic_fine_weight` | the fine sum adds the count of ones from before each decision, so dj weighs 127 − j | logic_bench |
 
-Sign-off judges each planted fault on one job. The core_swap_pin run reruns the model bench at its 30 mismatch samples one after another, 107 to 169 CPU-seconds each (53 minutes in all in the CI run on 8c87844; the CI run on 0a746e9 had not finished it in 60), so `signoff/ardenz.toml` sets `patience = 2`, which doubles every time-out of the run, the 60 minutes of a fault run among them.
+A slip in a drawn block's design goes into its schematic and its layout script alike, so that LVS still matches and the slip reaches the extraction that the benches simulate. Sign-off judges each planted fault on one job, so every fault aims at a short bench. A fault on the core's build remakes the netlists, both layouts and the core's extraction (`make cells layout`). The layout faults remake the GDS alone, because `signoff extract` writes no netlist for a layout that does not match.
+
+`make check` runs every configuration at once, each into its own log in `build/signoff-logs/`, because the macro's spec check keeps only three cores busy while its conversions run. It prints each log and its time when all have ended, and `.ci/run` then prints the time of each configuration and of its spec and faults stages.
 
 Benches outside sign-off, run by hand: `benches/coreload.sp` (VBEL at the sampling instant after 16 units and the Vbe unit join), `benches/timing.sp` (phase edges and control latches) and `benches/comparator.sp` (delay, decision and offset). `make crossed` runs the short benches at corners that cross process, supply and temperature, and `doc/crossed.rst` records what they gave. `doc/conversions.rst` records whole conversions run by hand at 0 C, 100 C and a crossed corner.
