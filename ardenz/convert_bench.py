@@ -7,6 +7,7 @@ and SIGNOFF_DIR, or by hand with --corner for a run outside sign-off.
 import argparse
 import math
 import os
+import re
 from pathlib import Path
 
 import numpy as np
@@ -38,6 +39,32 @@ STOP = START + 149 * PERIOD
 # wake-up wait, before PRE falls; both must show one die in state B.
 WAIT_CHECK = 4.3
 SETTLING_BAND = 0.5e-3
+# Stage ends of a profiled conversion. Each lies on a rising edge of the bench
+# clock, which is already a breakpoint, so the pauses add no time point.
+PROFILE_STAGES = [
+    ("ramp and idle", START),
+    ("wake-up wait", START + 5 * PERIOD),
+    ("coarse steps", START + 17 * PERIOD),
+    ("fine periods", START + 147 * PERIOD),
+    ("power-down", STOP),
+]
+# Breakpoint spacing of the plain run, ten times ngspice's delmin of 1e-11 of
+# the 500 ns step. A resumed transient takes 5e-5 of its largest step instead
+# (25 ps), which steps over phase edges the plain run lands on. Only a task
+# started by `run` from the deck's own .tran keeps this option on resume.
+PROFILE_MINBREAK = 10 * (1e-11 * 500e-9)
+PROFILE_KEYS = ["Transient analysis time", "Transient load time", "Transient timepoints", "Accepted timepoints",
+                "Rejected timepoints", "Transient iterations"]
+# ngspice's analysis time is a wall clock, so the process's CPU time is read
+# from /proc at each pause. The script looks up ngspice among its parents,
+# because ngspice substitutes every $ in a shell line of its own.
+PROFILE_SCRIPT = "cpu_seconds.sh"
+CPU_SECONDS = """pid=$PPID
+while [ "$pid" -gt 1 ] && [ "$(cat /proc/$pid/comm)" != ngspice ]; do
+    pid=$(cut -d' ' -f4 /proc/$pid/stat)
+done
+awk -v tick="$(getconf CLK_TCK)" '{print "profile_cpu_s = " ($14 + $15) / tick}' /proc/$pid/stat
+"""
 
 LOGIC_TO_MACRO = ["EN", "CLKA", "RST1", "RST2", "CODE4", "CODE3", "CODE2", "CODE1", "CODE0", "GUARD", "FINE", "PRE"]
 
@@ -102,7 +129,7 @@ def supply_ramp(steps=40, ramp=RAMP):
     return f"pwl({' '.join(points)})"
 
 
-def macro_deck(header, netlist, title, start, control, options="", ramp=RAMP):
+def macro_deck(header, netlist, title, start, control, options="", ramp=RAMP, analysis=""):
     """The macro and the control logic from power-down, with the bench clock running."""
     if not CONTROL_LIBRARY.is_file():
         raise SimulationError(f"{CONTROL_LIBRARY} is not built (make rtl)")
@@ -151,18 +178,24 @@ amonitor [d_dbit d_dtag d_busy] [m_dbit m_dtag m_busy] monitor
 
 xbdout dout_b DOUT vddd 0 sg13g2_buf_1
 
-.control
+{analysis}.control
 set num_threads=1
 {control}.endc
 .end
 """
 
 
-def conversion_deck(header, netlist, ramp=RAMP):
-    """One conversion from power-down to EN falling."""
+def conversion_deck(header, netlist, ramp=RAMP, stages=()):
+    """One conversion from power-down to EN falling, paused at each stage end for its usage."""
+    options, analysis, transient = NUMERICS, "", f"tran 500n {STOP} uic\n"
+    if stages:
+        options += f" minbreak={PROFILE_MINBREAK!r}"
+        analysis = f".{transient}\n"
+        cpu = f"shell sh {PROFILE_SCRIPT}\n"
+        transient = "".join(f"stop when time = {end:.6g}\n" for end in stages) + cpu + "run\n"
+        transient += f"{cpu}rusage all\nresume\n" * len(stages) + cpu
     control = f"""save m_dbit m_dtag m_busy EN i(vdda) xdut.vbel xdut.vbeh {PHASE_LINES}
-tran 500n {STOP} uic
-meas tran t_on when v(m_busy)=0.5 rise=1
+{transient}meas tran t_on when v(m_busy)=0.5 rise=1
 meas tran t_off when v(m_busy)=0.5 fall=1
 meas tran idd avg i(vdda) from=t_on to=t_off
 meas tran vbel_avg avg v(xdut.vbel) from=t_on to=t_off
@@ -182,7 +215,8 @@ wrdata record.txt m_dtag m_dbit
 wrdata phases.txt {PHASE_LINES}
 wrdata supply.txt i(vdda)
 """
-    return macro_deck(header, netlist, "Ardenz one conversion", True, control, options=NUMERICS, ramp=ramp)
+    return macro_deck(header, netlist, "Ardenz one conversion", True, control, options=options, ramp=ramp,
+                      analysis=analysis)
 
 
 def read_decisions(path):
@@ -196,6 +230,48 @@ def read_decisions(path):
     toggles = np.nonzero(tag[1:] != tag[:-1])[0] + 1
     # read the bit a quarter period after the tag moves; both change on one edge
     return [int(np.interp(time[i] + PERIOD / 4, time, bit) > 0.5) for i in toggles]
+
+
+def read_usage(log):
+    """Cumulative counters of every `rusage all` in a log, in the order printed."""
+    blocks = []
+    for line in log.splitlines():
+        name, _, value = line.partition(" = ")
+        name = name.strip()
+        if name not in PROFILE_KEYS:
+            continue
+        if not blocks or name in blocks[-1]:
+            blocks.append({})
+        blocks[-1][name] = float(value.split()[0])
+    return blocks
+
+
+def print_profile(log):
+    """Each stage's share of the transient, from the counters at its end."""
+    blocks = read_usage(log)
+    # The progress lines carry no newline, so a reading can share their line
+    cpu = [float(value) for value in re.findall(r"profile_cpu_s = ([0-9.]+)", log)]
+    if len(blocks) != len(PROFILE_STAGES) or any(len(block) != len(PROFILE_KEYS) for block in blocks):
+        raise SimulationError(f"the conversion printed {len(blocks)} usage blocks, not {len(PROFILE_STAGES)}")
+    if len(cpu) != len(PROFILE_STAGES) + 1:
+        raise SimulationError(f"the conversion printed {len(cpu)} CPU readings, not {len(PROFILE_STAGES) + 1}")
+
+    # Take differences of the counters at the stage ends
+    rows = []
+    previous, begin = dict.fromkeys(PROFILE_KEYS, 0.0), 0.0
+    for index, ((name, end), block) in enumerate(zip(PROFILE_STAGES, blocks)):
+        usage = {key: block[key] - previous[key] for key in PROFILE_KEYS}
+        rows.append((name, begin, end, cpu[index + 1] - cpu[index], usage))
+        previous, begin = block, end
+    rows.append(("total", 0.0, STOP, cpu[-1] - cpu[0], blocks[-1]))
+
+    print(f"profile: {'stage':<14} {'from us':>8} {'to us':>8} {'cpu s':>8} {'clock s':>8} {'load s':>8} "
+          f"{'points':>8} {'accepted':>8} {'rejected':>8} {'newton':>8} {'per accepted':>12}")
+    for name, begin, end, seconds, usage in rows:
+        clock, load, points, accepted, rejected, newton = (usage[key] for key in PROFILE_KEYS)
+        print(f"profile: {name:<14} {begin * 1e6:8.1f} {end * 1e6:8.1f} {seconds:8.1f} {clock:8.1f} {load:8.1f} "
+              f"{points:8.0f} {accepted:8.0f} {rejected:8.0f} {newton:8.0f} {newton / max(accepted, 1):12.2f}")
+    print(f"profile_setup_cpu_s = {cpu[0]:.1f}")
 
 
 def print_temperature(corner, x, netlist, folder):
@@ -221,7 +297,11 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, help="mismatch sample outside sign-off (typical corner only)")
     parser.add_argument("--trim", action="store_true",
                         help="also print T, trimmed at 0 and 100 C on the core's operating point")
+    parser.add_argument("--profile", action="store_true",
+                        help="outside sign-off, pause the conversion at each stage end and print its usage")
     args = parser.parse_args(argv)
+    if args.profile and not args.corner:
+        parser.error("--profile needs --corner")
 
     if args.corner:
         folder = Path(args.folder).resolve() / args.corner
@@ -246,7 +326,14 @@ def main(argv=None):
     x_op = core_ratio(op)
 
     print("convert: one conversion on transistors", flush=True)
-    log, cpu_conversion = run(conversion_deck(header, netlist, args.ramp), folder, "conversion")
+    stages = ()
+    if args.profile:
+        stages = [end for _, end in PROFILE_STAGES[:-1]]
+        (folder / PROFILE_SCRIPT).write_text(CPU_SECONDS)
+    log, cpu_conversion = run(conversion_deck(header, netlist, args.ramp, stages), folder, "conversion")
+    if args.profile:
+        print(f"conversion_cpu_s = {cpu_conversion:.1f}")
+        print_profile(log)
     sim = values(log, ["t_on", "t_off", "idd", "vbel_avg", "vbeh_avg", "vbel_wait", "vbeh_wait"])
     wait_offset = max(abs(sim["vbel_wait"] - op["op_vbel_b"]), abs(sim["vbeh_wait"] - op["op_vbeh_b"]))
     print(f"wait_offset_mv = {wait_offset * 1e3:.4f}")

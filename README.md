@@ -73,6 +73,8 @@ make check
 
 Both commands make the Python environment in `.venv/` from `requirements.txt` the first time, so on a fresh clone they are the whole set-up. `make convert` netlists the cells, builds the Verilator library of the control logic, and runs `python3 -m ardenz.convert_bench --corner typical --trim` in `build/convert/`. The temperature it prints uses a trim taken from the core's operating point at 0 and 100 C, not from two conversions.
 
+Add `--profile` to that command to see where a conversion spends its time. The bench then pauses the transient at 30, 55, 115 and 765 us, where the wake-up wait, the SAR steps, the fine periods and the power-down begin, and prints each stage's CPU seconds, matrix load seconds, time points and Newton iterations. The pauses fall on clock edges and the deck keeps the plain run's breakpoint spacing, so the profiled run takes the same time steps as `make convert`.
+
 Other targets:
 
 | target | what it does |
