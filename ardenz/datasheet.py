@@ -257,10 +257,11 @@ def performance_rows(config_path, build):
     return rows
 
 
-def write(build, integrator_build, doc, commit=None):
+def write(build, integrator_build, core_build, doc, commit=None):
     spec_dir = build / "spec"
     report = json.loads(need(build / "report.json").read_text())
     layout_report = json.loads(need(integrator_build / "report.json").read_text())
+    core_report = json.loads(need(core_build / "report.json").read_text())
     commit = commit or commit_of()
 
     print("datasheet: plotting the temperature error", flush=True)
@@ -284,14 +285,19 @@ def write(build, integrator_build, doc, commit=None):
     print("datasheet: writing the tables", flush=True)
     rows = performance_rows(ROOT / "signoff/ardenz.toml", build)
     layout_rows = performance_rows(ROOT / "signoff/integrator1.toml", integrator_build)
+    core_rows = performance_rows(ROOT / "signoff/core.toml", core_build)
     figures = layout_report["figures"]
+    core_figures = core_report["figures"]
     text = TEMPLATE.format(
         commit=commit,
         alpha=backend.ALPHA,
         verdict=report["verdict"],
         layout_verdict=layout_report["verdict"],
+        core_verdict=core_report["verdict"],
         area=figures.get("integrator1.area_um2", float("nan")),
         wiring=figures.get("integrator1.wiring_fF", float("nan")),
+        core_area=core_figures.get("core.area_um2", float("nan")),
+        core_wiring=core_figures.get("core.wiring_fF", float("nan")),
         energy=energy_nj,
         idd=idd_ua,
         vdd=vdd,
@@ -307,6 +313,8 @@ def write(build, integrator_build, doc, commit=None):
                                rows, [14, 30, 12, 10, 10, 14, 10]),
         layout=list_table(["Row", "Condition", "Limit", "Worst", "At", "From", "Status"],
                           layout_rows, [14, 30, 12, 10, 10, 14, 10]),
+        core=list_table(["Row", "Condition", "Limit", "Worst", "At", "From", "Status"],
+                        core_rows, [14, 30, 12, 10, 10, 14, 10]),
     )
     (doc / "datasheet.rst").write_text(text)
     print(f"datasheet: wrote {doc / 'datasheet.rst'} from the run of commit {commit}", flush=True)
@@ -330,10 +338,11 @@ and 100 C. The analog part runs on VDDA and sg13_hv devices, the conversion
 control on VDDD and the kit's standard cells. Between conversions the macro
 is powered down.
 
-Every figure in this datasheet comes from one ``signoff run`` of both
-sign-off configurations on commit {commit}. The macro's configuration ended
-``SIGNOFF {verdict}`` and that of the drawn integrator 1 ``SIGNOFF
-{layout_verdict}``. ``signoff/pending`` lists what is not met.
+Every figure in this datasheet comes from one ``signoff run`` of each of the
+three sign-off configurations on commit {commit}. The macro's configuration
+ended ``SIGNOFF {verdict}``, that of the drawn integrator 1 ``SIGNOFF
+{layout_verdict}`` and that of the drawn core ``SIGNOFF {core_verdict}``.
+``signoff/pending`` lists what is not met.
 
 Ports
 -----
@@ -506,6 +515,10 @@ The drawn integrator 1 is signed off on its own, with its extraction
 ({area:.0f} um², {wiring:.0f} fF of wiring):
 
 {layout}
+The drawn core is signed off on its own in the same way ({core_area:.0f} um²,
+{core_wiring:.0f} fF of wiring), with the bias cell from its schematic:
+
+{core}
 Temperature error
 -----------------
 
@@ -550,17 +563,21 @@ typical, {noise_slow:.3f} C at slow and {noise_fast:.3f} C at fast.
 Layout
 ------
 
-Integrator 1 is drawn and extracted. Every other block is simulated from its
+Integrator 1 and the bipolar core are drawn and extracted, and every macro
+bench simulates their extractions. Every other block is simulated from its
 schematic, with junction areas and estimated wire loads.
+
+.. image:: core_layout.png
 
 .. image:: integrator1_layout.png
 
 Not characterised
 -----------------
 
-- Only integrator 1 is drawn. The figures of the other blocks carry estimated
-  wire loads, not extracted ones.
-- Mismatch is run on the integrator offset, the comparator and the model. In
+- Only integrator 1 and the core are drawn. The figures of the other blocks
+  carry estimated wire loads, not extracted ones.
+- Mismatch is run on the integrator offset, the comparator, the core's
+  operating points and the model. In
   sign-off no whole conversion on transistors is run with mismatch. Three
   such conversions are run by hand with ``make mismatch``
   (doc/conversions.rst).
@@ -576,11 +593,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--build", default="build/signoff/ardenz", help="sign-off output of the macro")
     parser.add_argument("--layout-build", default="build/signoff/integrator1", help="sign-off output of integrator 1")
+    parser.add_argument("--core-build", default="build/signoff/core", help="sign-off output of the core")
     parser.add_argument("--doc", default="doc", help="folder for the datasheet and its plots")
     parser.add_argument("--commit", help="commit whose sign-off run made the outputs (default: this tree's)")
     args = parser.parse_args(argv)
     try:
-        write(ROOT / args.build, ROOT / args.layout_build, ROOT / args.doc, args.commit)
+        write(ROOT / args.build, ROOT / args.layout_build, ROOT / args.core_build, ROOT / args.doc, args.commit)
     except DatasheetError as error:
         raise SystemExit(f"datasheet: {error}")
     return 0

@@ -378,7 +378,8 @@ made each figure.
        edge and the sense switches' reconnection at least 20 ns before the
        plates join. The residue at the sampling instant stays inside the
        swap-settling row.
-     - phase_gap, still pending, and swap_settling (SETTLE).
+     - phase_gap, still pending (1.90 ns at typical in the CI run named in
+       the README), and swap_settling (0.2 uV at slow in that run).
    * - CR1
      - Once the core is drawn and its layout key is in the macro's
        configuration, a fault that patches the core's schematic no longer
@@ -388,8 +389,9 @@ made each figure.
        ``layout/core.tcl`` with the same slip, and their builds remake the
        netlists, the layout and the extraction, so LVS still matches.
      - core_source_ratio, caught by trimmed_error at every corner, and
-       core_swap_pin, caught by core_mismatch in ``signoff/core.toml``
-       (FAULTS).
+       core_swap_pin, caught by core_mismatch in ``signoff/core.toml``, in
+       the CI run named in the README. On the schematic cells the core's
+       row read 1.65 C worst with the pair that never swaps.
    * - CR2
      - The core's mismatch deck drives SWAP itself and nominal QA and QB are
        equal, so no corner figure sees a SWAP line that is tied or stuck in
@@ -400,7 +402,9 @@ made each figure.
        both ends. It is about 1 with the pair swapping and 0 when it never
        swaps.
      - swap_swing of convert and swap_swing_core of swap, each within 0.9
-       to 1.1 at every corner (SWING).
+       to 1.1 at every corner: 1.0000 to 1.0001 on the extracted core in the
+       CI run. A pair tied so that it never swaps read 0 on the swap deck,
+       by hand.
    * - CR3
      - Magic extracts the npn13G2 with its emitter size alone, so the kit's
        default selft=1 returns in the extraction while the schematic runs
@@ -411,7 +415,11 @@ made each figure.
        configurations name that copy as the core's extracted netlist. Every
        deck therefore runs selft=0.
      - ``tests/test_extracted.py``, and the instance lines of the netlist
-       that signoff simulates, which carry selft=0 on all five npn13G2.
+       that signoff simulates, which carry selft=0 on all five npn13G2. By
+       hand, the core's mismatch deck with nominal devices on the raw
+       extraction (selft=1) read X 0.015 to 0.057 higher than on the
+       corrected one over the four temperatures and three corners (0.032 at
+       0 C, typical), while its trimmed error moved by at most 0.002 C.
    * - CR4
      - The plan's start-up budget added up past its limit (bias 20 us and
        Vbe 5 us more at slow, −40 C).
@@ -419,15 +427,19 @@ made each figure.
      - The budget is now bias 12 us and Vbe 15 us at slow, −40 C. Only the
        budget was wrong.
      - vbe_settling_enable on the extracted core in ``signoff/core.toml``
-       and bias_settling_enable in the macro (WAKEUP).
+       (7.4 us at slow, −40 C) and bias_settling_enable in the macro (8.4 us
+       there).
    * - CR5
      - The CPU figures of the plan did not hold together, and a cap on
        devices saves little, because most of a conversion's time is device
        evaluation at about five Newton iterations a time point.
      - minor
      - The conversion keeps its 10-minute budget, and CI prints the time of
-       each configuration and of its spec and faults stages. One conversion
-       was profiled by stage (PROFILE).
+       each configuration and of its spec and faults stages. No planted
+       fault reruns the model bench over the mismatch samples, and the drawn
+       blocks' configurations run beside the macro's. One conversion was
+       profiled by stage: the fine periods take 92% of its CPU, at 5.1
+       Newton iterations a time point with 29% of the points rejected.
      - The CPU row of ``signoff/pending`` and the times that ``.ci/run``
        prints.
    * - CR6
@@ -436,5 +448,6 @@ made each figure.
      - minor
      - The row is described as stricter than the share, and it uses the
        back end's α through ``ardenz.core_error``.
-     - core_mismatch: 0.133 C with nominal devices at typical, and CORE30
-       worst over the 30 fixed seeds on the extracted core.
+     - core_mismatch: 0.133 C with nominal devices at typical (schematic
+       cells, by hand), and 0.206 C worst over the 30 fixed seeds on the
+       extracted core in the CI run.

@@ -20,40 +20,56 @@ EN-|  bias  |----->|  core  |----->| dachalf  |---->| integrator1 |----->| integ
 
 ## Results
 
-Every figure below comes from the run of `.ci/run` on a fresh clone of commit 8c87844 on 2026-12-21, with an empty HOME (CI's `signoff run`, run folders in `build/signoff/ardenz/spec/`). The spec check of that run ended OPEN with 25 of 27 items met, the two misses being the pending phase_gap and coarse_decision_offset; every planted fault was caught, `signoff/integrator1.toml` passed, and the whole run took 104 min 41 s on 8 cores. The committed doc/datasheet.rst and its plots were written by that run's `make datasheet`. Every CI run writes them again.
+Every figure below comes from the run of `.ci/run` on a fresh clone of commit 01596db on 2026-12-21, with an empty HOME (CI's `signoff run` of each configuration, run folders in `build/signoff/NAME/spec/`). The macro's spec check ended OPEN with 27 of 29 items met, the two misses being the pending phase_gap and coarse_decision_offset. Every planted fault was caught, `signoff/core.toml` and `signoff/integrator1.toml` passed, and the whole run took 56 min 2 s on 8 cores. The committed doc/datasheet.rst and its plots were written by `make datasheet` from that run's outputs. Every CI run writes them again.
+
+In every macro bench the bipolar core and integrator 1 are simulated from their extracted layouts, and the other blocks from their schematics.
 
 | row | limit | typical | slow | fast | from | run |
 |---|---|---|---|---|---|---|
-| x_accuracy_typical, x_accuracy (converted X minus X of the core's operating point) | ±0.02 | −0.00647 (X 15.925) | −0.00440 (X 23.185) | −0.00579 (X 9.844) | extracted integrator 1 | CI, convert |
-| model_agreement (model X minus transistor X) | ±0.01 | +0.00072 | +0.00453 | +0.00024 | model and extracted integrator 1 | CI, convert |
-| converting_current | ≤ 40 uA | 33.2 uA | | | extracted integrator 1 | CI, convert |
-| trimmed_error (two-point trim at 0 and 100 C, −40 to 125 C) | ±2.0 C | 0.131 C | 0.131 C | −0.136 C | model | CI, model |
-| trimmed_error_mismatch, 30 mismatch samples | ±2.0 C | 0.266 C worst | | | model | CI, model |
-| mismatch_budget (project row), 30 mismatch samples | ±0.5 C | 0.266 C worst | | | model | CI, model |
-| one_point_error (stretch, one-point trim at 25 C) | ±1.0 C | 0.149 C | 0.283 C | −0.795 C | model | CI, model |
-| one_point_error_mismatch (stretch, project row), 30 mismatch samples | ±1.0 C | 1.225 C worst, not met | | | model | CI, model |
-| bias_settling_enable (−40 C / 125 C) | ≤ 20 us | 6.3 / 4.8 us | 8.4 / 6.2 us | 4.6 / 3.6 us | schematic | CI, wakeup |
-| vbe_settling_enable (−40 C / 125 C) | ≤ 20 us | 5.5 / 4.6 us | 7.4 / 5.9 us | 4.0 / 3.4 us | schematic | CI, wakeup |
-| bias_settling_ramp, vbe_settling_ramp | ≤ 20 us | 0 us | 0 us | 0 us | schematic | CI, powerup (settled before the ramp ends) |
-| swap_settling (project row) | ≤ 0.7 uV | 0 uV | 0.1 uV | 0 uV | schematic | CI, swap |
-| standby_current | ≤ 100 nA | | | 26.6 nA | extracted integrator 1 | CI, standby |
+| x_accuracy_typical, x_accuracy (converted X minus X of the core's operating point) | ±0.02 | −0.00623 (X 15.925) | −0.00750 (X 23.182) | −0.00579 (X 9.844) | extracted core and integrator 1 | CI, convert |
+| model_agreement (model X minus transistor X) | ±0.01 | +0.00048 | +0.00716 | +0.00048 | model and extracted core and integrator 1 | CI, convert |
+| converting_current | ≤ 40 uA | 33.4 uA | | | extracted core and integrator 1 | CI, convert |
+| trimmed_error (two-point trim at 0 and 100 C, −40 to 125 C) | ±2.0 C | 0.131 C | 0.132 C | −0.136 C | model | CI, model |
+| trimmed_error_mismatch, 30 mismatch samples | ±2.0 C | 0.240 C worst | | | model | CI, model |
+| mismatch_budget (project row), 30 mismatch samples | ±0.5 C | 0.240 C worst | | | model | CI, model |
+| one_point_error (stretch, one-point trim at 25 C) | ±1.0 C | 0.149 C | 0.281 C | −0.797 C | model | CI, model |
+| one_point_error_mismatch (stretch, project row), 30 mismatch samples | ±1.0 C | 1.232 C worst, not met | | | model | CI, model |
+| core_mismatch (project row, `signoff/core.toml`), 30 mismatch samples | ±0.5 C | 0.206 C worst | | | extracted core | CI, core_mismatch |
+| bias_settling_enable (−40 C / 125 C) | ≤ 20 us | 6.3 / 4.8 us | 8.4 / 6.2 us | 4.6 / 3.6 us | extracted core | CI, wakeup |
+| vbe_settling_enable (−40 C / 125 C), in both configurations | ≤ 20 us | 5.5 / 4.6 us | 7.4 / 5.9 us | 4.0 / 3.4 us | extracted core | CI, wakeup |
+| bias_settling_ramp, vbe_settling_ramp | ≤ 20 us | 0 us | 0 us | 0 us | extracted core | CI, powerup (settled before the ramp ends) |
+| swap_settling (project row) | ≤ 0.7 uV | 0 uV | 0.2 uV | 0 uV | extracted core | CI, swap |
+| swap_swing (project row, in the macro) | 0.9 to 1.1 | 1.0001 | 1.0001 | 1.0000 | extracted core and integrator 1 | CI, convert |
+| swap_swing_core (project row, short deck) | 0.9 to 1.1 | 1.0000 | 1.0000 | 1.0000 | extracted core | CI, swap |
+| standby_current | ≤ 100 nA | | | 26.0 nA | extracted core and integrator 1 | CI, standby |
 | integrator_offset, 30 mismatch samples | ±0.5 mV | −0.353 mV worst | | | extracted integrator 1 | CI, offset |
 | integrator1_phase_margin | ≥ 60° | 87.8° | 87.7° | 86.3° | extracted integrator 1 | CI, int1_loop |
 | integrator1_cm_phase_margin | ≥ 45° | 76.3° | 77.0° | 76.1° | extracted integrator 1 | CI, int1_loop |
 | integrator2_phase_margin | ≥ 60° | 83.7° | 84.5° | 84.0° | schematic | CI, int2_loop |
 | integrator2_cm_phase_margin | ≥ 45° | 84.4° | 84.6° | 84.5° | schematic | CI, int2_loop |
-| conversion_noise (stretch, estimate from .noise) | ≤ 0.03 C | 0.026 C | 0.017 C | 0.042 C | extracted integrator 1 | CI, noise |
+| conversion_noise (stretch, estimate from .noise) | ≤ 0.03 C | 0.026 C | 0.017 C | 0.042 C | extracted core and integrator 1 | CI, noise |
 | logic_bench | 0 failures | 0 of 1039 checks | | | logic around the ideal model | CI, logic (Icarus) |
 | logic_reset | 0 unknown outputs | 0 | | | | CI, reset (Icarus) |
 | logic_setup_slack, logic_hold_slack, logic_route | ≥ 0 ns, ≥ 0 ns, 0 | 1499.0 ns, 0.18 ns, 0 | | | | CI, flow (OpenROAD, slow and fast cell corners) |
-| phase_gap (project row) | ≥ 20 ns | 1.81 ns | 2.43 ns | 1.84 ns | extracted integrator 1 | CI, convert, not met |
-| phase_sequence (project row) | ≤ 300 ns | 40.4 ns | 45.3 ns | 45.8 ns | extracted integrator 1 | CI, convert |
+| phase_gap (project row) | ≥ 20 ns | 1.90 ns | 2.50 ns | 1.94 ns | extracted core and integrator 1 | CI, convert, not met |
+| phase_sequence (project row) | ≤ 300 ns | 40.4 ns | 45.3 ns | 45.8 ns | extracted core and integrator 1 | CI, convert |
 
-Each conversion starts from power-down, with VDDA ramped up from zero. The converted X agrees with the core's two-state operating point within 0.0065 at every corner, with n as the operating point predicts, and the core at the end of the wake-up wait sits within 0.22 mV of its operating point in state B. The converting current rose from 26.1 to 33.2 uA, because the core's unit sources now carry 2 uA. The model reads within 0.0046 of the transistors, and at the slow corner its shift still has no cause (doc/failures.rst). With the pair swapped, the trimmed error over the 30 mismatch samples is 0.266 C worst, against 1.66 C with the fixed pair, inside the 0.5 C share that the error budget leaves for mismatch. The one-point trim over the same samples reaches 1.225 C, so that stretch row is missed. Whole conversions at mismatch seeds 8 and 26 read X about 0.019 below their own core, and seed 24, with the 6 us ramp, 0.0085 below (doc/conversions.rst). The phase gaps and the coarse-decision budget are not met and stand in `signoff/pending` with their reasons, with every other open item.
+Each conversion starts from power-down, with VDDA ramped up from zero. The converted X agrees with the core's two-state operating point within 0.0075 at every corner, with n as the operating point predicts, and the core at the end of the wake-up wait sits within 0.22 mV of its operating point in state B. QA's own node steps by VBEH − VBEL within 0.01% at each swap at every corner, so the pair swaps in the macro as drawn. The model reads within 0.0072 of the transistors. At the slow corner that difference grew from +0.0045 with the schematic core to +0.0072 with the extracted one, because the converted X moved down by 0.003 while the model's X did not, and the slow corner's shift still has no cause (doc/failures.rst). With the pair swapped, the trimmed error over the 30 mismatch samples is 0.240 C worst, inside the 0.5 C share that the error budget leaves for mismatch, and the drawn core on its own reads 0.206 C worst at its operating points over the same seeds. The one-point trim over the model's samples reaches 1.232 C, so that stretch row is missed. Whole conversions at mismatch seeds 8 and 26 read X about 0.019 below their own core, and seed 24, with the 6 us ramp, 0.0085 below, with the schematic core (doc/conversions.rst). The phase gaps and the coarse-decision budget are not met and stand in `signoff/pending` with their reasons, with every other open item.
 
-One conversion with the model beside it took 2,609 to 2,663 CPU-seconds in that CI run (3,128 to 3,179 in the CI run on commit 81de1a5), against 1,323 to 1,409 with the fixed pair, and a model bench run took 107 to 169 CPU-seconds. The spec check took 2,930 s and the planted faults 3,196 s, most of it the 30 model-bench samples of core_swap_pin on one job.
+Every figure that the extracted core replaced moved little from the schematic core's run on commit 8c87844. x_error moved by +0.0002 at typical, −0.0031 at slow and 0.0000 at fast, the converting current by +0.16 uA, standby by −0.6 nA, and the wake-up times by less than 0.03 us. A mismatch sample's figures are not comparable between the two runs, because ngspice draws mismatch in the order of expansion and the extraction lists the core's devices in another order than the schematic.
 
-`make convert` on a fresh clone of commit 8c87844 with an empty HOME (schematic netlists) printed X = 15.92475, x_error = −0.00671 against the core's operating point at 15.93146, μ = 0.354875, x_model = 15.92522 and T = 27.063 C at typical. The same command on commit 81de1a5 had printed x_error = −0.00644, before the operating-point deck printed its voltages at 10 digits.
+| stage of `.ci/run` | time |
+|---|---|
+| `signoff/ardenz.toml`, whole | 3,304 s |
+| its spec check | 2,868 s |
+| its planted faults | 435 s |
+| `signoff/core.toml`, whole, beside it | 191 s |
+| `signoff/integrator1.toml`, whole, beside it | 148 s |
+| `.ci/run`, total | 56 min 2 s |
+
+One conversion with the model beside it took 2,457 to 2,539 CPU-seconds in that CI run, and a model bench run took 100 to 124 CPU-seconds. The three conversions run side by side and set the length of the macro's spec check.
+
+`make convert` on a fresh clone of commit 8c87844 with an empty HOME (schematic netlists) printed X = 15.92475, x_error = −0.00671 against the core's operating point at 15.93146, μ = 0.354875, x_model = 15.92522 and T = 27.063 C at typical. It was not run again on the drawn core, because `make convert` simulates the schematic netlists.
 
 ## Getting started
 
@@ -73,7 +89,7 @@ make check
 
 Both commands make the Python environment in `.venv/` from `requirements.txt` the first time, so on a fresh clone they are the whole set-up. `make convert` netlists the cells, builds the Verilator library of the control logic, and runs `python3 -m ardenz.convert_bench --corner typical --trim` in `build/convert/`. The temperature it prints uses a trim taken from the core's operating point at 0 and 100 C, not from two conversions.
 
-Add `--profile` to that command to see where a conversion spends its time. The bench then pauses the transient at 30, 55, 115 and 765 us, where the wake-up wait, the SAR steps, the fine periods and the power-down begin, and prints each stage's CPU seconds, matrix load seconds, time points and Newton iterations. The pauses fall on clock edges and the deck keeps the plain run's breakpoint spacing, so the profiled run takes the same time steps as `make convert`.
+Add `--profile` to that command to see where a conversion spends its time. The bench then pauses the transient at 30, 55, 115 and 765 us, where the wake-up wait, the SAR steps, the fine periods and the power-down begin, and prints each stage's CPU seconds, matrix load seconds, time points and Newton iterations. The pauses fall on clock edges and the deck keeps the plain run's breakpoint spacing (a resumed transient would otherwise widen it to 25 ps and step over phase edges). Over the first 60 us the profiled deck wrote the same waveforms and counts as the plain one, and a whole profiled conversion at typical gave the same 135 decisions and X.
 
 Other targets:
 
@@ -203,7 +219,7 @@ The benches are:
 |---|---|
 | convert | the whole macro and the control logic (Verilator through d_cosim, outputs through kit buffers) from power-down through one conversion, then the back end, the phase gaps and the swap swing of one fine period; it fails if the core at the end of the wake-up wait is more than 0.5 mV from its operating point in state B |
 | swap | bias, core, both DAC halves at their heaviest code and the phase generator from a supply ramp, 20 periods and then one 30 us period; VBEL and VBEH at every sampling instant against their values at the end of the long phases, and the swap swing of the long period |
-| core_mismatch | bias and core at their DC operating points in both states at 0, 100, −40 and 125 C (reltol 1e-6), then `ardenz.core_error`: μ with the back end's α, the two-point trim at 0 and 100 C and the worst error at −40 and 125 C, 30 mismatch samples |
+| core_mismatch (`signoff/core.toml`) | bias and core at their DC operating points in both states at 0, 100, −40 and 125 C (reltol 1e-6), then `ardenz.core_error`: μ with the back end's α, the two-point trim at 0 and 100 C and the worst error at −40 and 125 C, 30 mismatch samples |
 | wakeup, powerup | bias and core with their static DAC load, from EN and from the end of a 100 us supply ramp |
 | standby | the whole macro powered down with the bench clock running |
 | offset | integrator 1 with its DAC load and the bias cell, zero input, 30 mismatch samples |
