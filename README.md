@@ -113,8 +113,8 @@ Other targets:
 | `ardenz/` | the back end (decimation, μ, trim), the modulator model, the command benches, the model's parameter benches and runner, and the datasheet script |
 | `tests/` | pytest tests, with test inputs in `tests/cases/`, the logic's Icarus benches in `tests/logic/` and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `layout/` | the Magic Tcl scripts of integrator 1 and the core, and their picture script |
-| `doc/` | the datasheet and its plots, the design review table, the design failures, the crossed corners, hand conversions and the layout picture |
+| `layout/` | the Magic Tcl scripts of integrator 1 and the core, their shared drawing helpers and their picture script |
+| `doc/` | the datasheet and its plots, the design review table, the design failures, the crossed corners, hand conversions and the layout pictures |
 
 ## Conversion
 
