@@ -61,13 +61,24 @@ build/extracted-core/core.spice: build/layout/core.gds build/cells/core.spice ar
 	signoff extract -D core_netlist= --out build/extracted-core/log signoff/core.toml core
 	python3 -m ardenz.extracted build/extracted/core.spice $@
 
+# Integrator 1's extraction, as the macro's benches simulate it
+build/extracted/integrator1.spice: build/layout/integrator1.gds build/cells/integrator1.spice
+	signoff extract --out build/extracted-integrator1/log signoff/integrator1.toml integrator1
+
+# The macro's cells as drawn, for runs outside sign-off: the extracted core and
+# integrator 1, and every other cell from its schematic
+DRAWN := core integrator1
+build/cells/drawn.spice: build/extracted-core/core.spice build/extracted/integrator1.spice \
+		$(filter-out $(DRAWN:%=build/cells/%.spice),$(NETLISTS))
+	cat $^ > $@
+
 # Pictures of the layouts for the documents
 layout-picture: $(LAYOUTS)
 	$(PYTHON_EXE) layout/plot.py build/layout/integrator1.gds doc/integrator1_layout.png
 	$(PYTHON_EXE) layout/plot.py build/layout/core.gds doc/core_layout.png
 
-convert: venv cells rtl
-	$(PYTHON) -m ardenz.convert_bench --corner typical --trim
+convert: venv cells rtl layout build/cells/drawn.spice
+	$(PYTHON) -m ardenz.convert_bench --corner typical --trim --netlist build/cells/drawn.spice
 
 logic-reset:
 	tests/logic/run_reset.sh
@@ -78,11 +89,12 @@ flow:
 # Whole conversions at mismatch seeds 8, 24 and 26 side by side, outside CI.
 # Each seed's x_error is taken against its own operating point; a seed that
 # prints none fails the target.
-mismatch: venv cells rtl
+mismatch: venv cells rtl layout build/cells/drawn.spice
 	@pids=""; for seed in 8 24 26; do \
 	  folder=build/mismatch/seed$$seed; rm -f $$folder/status; mkdir -p $$folder; \
 	  echo "mismatch: converting seed $$seed in $$folder"; \
 	  ( OMP_NUM_THREADS=1 $(PYTHON) -m ardenz.convert_bench --corner typical --seed $$seed --folder $$folder \
+	      --netlist build/cells/drawn.spice \
 	      > $$folder/convert.out 2>&1; echo $$? > $$folder/status ) & pids="$$pids $$!"; \
 	done; \
 	wait $$pids; failed=0; \

@@ -87,7 +87,7 @@ Run the tests and every sign-off configuration (this is what CI runs):
 make check
 ```
 
-Both commands make the Python environment in `.venv/` from `requirements.txt` the first time, so on a fresh clone they are the whole set-up. `make convert` netlists the cells, builds the Verilator library of the control logic, and runs `python3 -m ardenz.convert_bench --corner typical --trim` in `build/convert/`. The temperature it prints uses a trim taken from the core's operating point at 0 and 100 C, not from two conversions.
+Both commands make the Python environment in `.venv/` from `requirements.txt` the first time, so on a fresh clone they are the whole set-up. `make convert` netlists the cells, draws and extracts the core and integrator 1, builds the Verilator library of the control logic, and runs `python3 -m ardenz.convert_bench --corner typical --trim --netlist build/cells/drawn.spice` in `build/convert/`. That netlist holds the macro's cells as sign-off simulates them, the core and integrator 1 from their extractions and every other cell from its schematic. The temperature it prints uses a trim taken from the core's operating point at 0 and 100 C, not from two conversions.
 
 Add `--profile` to that command to see where a conversion spends its time. The bench then pauses the transient at 30, 55, 115 and 765 us, where the wake-up wait, the SAR steps, the fine periods and the power-down begin, and prints each stage's CPU seconds, matrix load seconds, time points and Newton iterations. The pauses fall on clock edges and the deck keeps the plain run's breakpoint spacing (a resumed transient would otherwise widen it to 25 ps and step over phase edges). Over the first 60 us the profiled deck wrote the same waveforms and counts as the plain one, and a whole profiled conversion at typical gave the same 135 decisions and X.
 
