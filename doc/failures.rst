@@ -504,3 +504,19 @@ selft=0. The Makefile therefore copies signoff's extraction to
 core's extracted netlist. ``signoff extract`` writes no netlist for a layout
 that does not match its schematic, so the planted core_qb_node fault remakes
 only the GDS, and LVS catches it there.
+
+Schematic conversion stopped once the core's wire loads were cut
+----------------------------------------------------------------
+
+With the core drawn, the estimated wire loads on VBEL, VBEH, VDUM and SWAP in
+``spice/ardenz.spice`` lost the share that the core's extraction now carries
+(38, 38, 44 and 23 fF). The conversions of the macro with the extracted core
+ran to their end at all three corners, in sign-off and by hand. ``make
+convert`` on a fresh clone, which still simulated the schematic netlists,
+then stopped with "timestep too small" on QA at 30.72 us, as EN rose, at a
+step of 6.25e-19 s. The schematic core carries none of the extraction's
+capacitance, so its lines were lighter than in any run before, and this is
+the same numerical stop that stands behind the CPU row of the pending list.
+``make convert`` and ``make mismatch`` now simulate the macro's cells as
+sign-off does, with the core and integrator 1 from their extractions
+(``build/cells/drawn.spice``).

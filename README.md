@@ -73,7 +73,7 @@ One conversion with the model beside it took 2,457 to 2,539 CPU-seconds in that 
 
 ## Getting started
 
-You need the tools of the `chip` machine image on PATH: ngspice 45 with XSPICE and `vlnggen`, xschem, Verilator 5, Python 3.11, and the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`. The sign-off command `signoff` must also be installed. It is the project's sign-off tool, and only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is on the pending list in `signoff/pending`.
+You need the tools of the `chip` machine image on PATH: ngspice 45 with XSPICE and `vlnggen`, xschem, Magic and netgen (the layouts and their extraction), Verilator 5, Icarus Verilog, Yosys and OpenROAD (the logic checks), Python 3.11, and the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`. The sign-off command `signoff` must also be installed. It is the project's sign-off tool, and only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is on the pending list in `signoff/pending`.
 
 Run one conversion at typical (3.3 V, 27 C) and print X, μ and T:
 
