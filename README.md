@@ -20,7 +20,7 @@ EN-|  bias  |----->|  core  |----->| dachalf  |---->| integrator1 |----->| integ
 
 ## Results
 
-Every figure below comes from the run of `.ci/run` on a fresh clone of commit 01596db on 2026-12-21, with an empty HOME (CI's `signoff run` of each configuration, run folders in `build/signoff/NAME/spec/`). The macro's spec check ended OPEN with 27 of 29 items met, the two misses being the pending phase_gap and coarse_decision_offset. Every planted fault was caught, `signoff/core.toml` and `signoff/integrator1.toml` passed, and the whole run took 56 min 2 s on 8 cores. The committed doc/datasheet.rst and its plots were written by `make datasheet` from that run's outputs. Every CI run writes them again.
+Every figure below comes from the run of `.ci/run` on a fresh clone of commit 01596db on 2026-12-21, with an empty HOME (CI's `signoff run` of each configuration, run folders in `build/signoff/NAME/spec/`). The macro's spec check ended OPEN with 27 of 29 items met, the two misses being the pending phase_gap and coarse_decision_offset. Every planted fault was caught, `signoff/core.toml` and `signoff/integrator1.toml` passed, and the whole run took 56 min 2 s on 8 cores. A second run of `.ci/run` on a fresh clone of commit 10b2d6f, which adds the drawn netlist of `make convert` and the check for Magic and netgen, gave every figure the same, in 64 min 16 s with a `make convert` running beside it. The committed doc/datasheet.rst and its plots were written by `make datasheet` from the outputs of the run on 01596db. Every CI run writes them again.
 
 In every macro bench the bipolar core and integrator 1 are simulated from their extracted layouts, and the other blocks from their schematics.
 
@@ -69,7 +69,7 @@ Every figure that the extracted core replaced moved little from the schematic co
 
 One conversion with the model beside it took 2,457 to 2,539 CPU-seconds in that CI run, and a model bench run took 100 to 124 CPU-seconds. The three conversions run side by side and set the length of the macro's spec check.
 
-`make convert` on a fresh clone of commit 8c87844 with an empty HOME (schematic netlists) printed X = 15.92475, x_error = −0.00671 against the core's operating point at 15.93146, μ = 0.354875, x_model = 15.92522 and T = 27.063 C at typical. It was not run again on the drawn core, because `make convert` simulates the schematic netlists.
+`make convert` on a fresh clone of commit f660151 with an empty HOME, which simulates the macro's cells as drawn (`build/cells/drawn.spice`), printed X = 15.92522, x_error = −0.00623 against the core's operating point at 15.93146, μ = 0.354868, x_model = 15.92570 and T = 27.058 C at typical, the same X as the CI run at typical. It took 2,996 CPU-seconds, on a machine shared with a CI run.
 
 ## Getting started
 
