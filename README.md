@@ -193,7 +193,7 @@ Integrator 1 and the bipolar core are drawn by Magic Tcl scripts (`layout/integr
 
 ![Bipolar core layout](doc/core_layout.png)
 
-The core is 175 × 75 um. Its placement follows from what the trim cannot take out.
+The core is 175 × 75 um (13,125 um² and 400 fF of extracted wiring in the CI run on 01596db). Its placement follows from what the trim cannot take out.
 
 | group | placement | reason |
 |---|---|---|
