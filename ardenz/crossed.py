@@ -34,7 +34,7 @@ CROSSINGS = {
 
 # Shortest bench of each block; the offset benches run mismatch sample 1
 BENCHES = {
-    "wakeup": dict(deck="benches/wakeup.sp", show=["bias_settle_us", "vbe_settle_us", "iunit_ua", "x_op"]),
+    "wakeup": dict(deck="benches/core_wakeup.sp", show=["bias_settle_us", "vbe_settle_us", "iunit_ua", "x_op"]),
     "powerup": dict(deck="benches/powerup.sp", show=["bias_settle_us", "vbe_settle_us"]),
     "int1_loop": dict(deck="benches/int1_loop.sp", show=["pm_deg", "cm_pm_deg", "gain_db"]),
     "int2_loop": dict(deck="benches/int2_loop.sp", show=["pm_deg", "cm_pm_deg", "gain_db"]),

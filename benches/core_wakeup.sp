@@ -1,4 +1,4 @@
-* wakeup: bias and core from enable, supply steady
+* core wakeup: bias and core from enable with a static DAC load, supply steady
 
 * supply and enable
 vdda vdda 0 {vdd}
