@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import backend, standby_bench
+from . import backend, standby_bench, wakeup_bench
 from .decisions import FINE_CYCLES
 from .spice import ROOT
 
@@ -137,6 +137,18 @@ def command_figure(path, name):
     return float(match[1])
 
 
+def wakeup_figures(spec_dir):
+    """Worst settling times over every corner, both temperature ends and both latch states, and the
+    most code latches that still held a one as EN rose."""
+    worst = {"bias_settle_us": 0.0, "vbe_settle_us": 0.0, "latches_high_ones": 0.0}
+    for corner in CORNERS:
+        for temp in ("-40", "125"):
+            log = spec_dir / "wakeup" / f"{corner}_temp_{temp}" / "command.log"
+            for name in worst:
+                worst[name] = max(worst[name], command_figure(log, name))
+    return worst
+
+
 def pyplot():
     """matplotlib's pyplot without a display."""
     import matplotlib
@@ -200,21 +212,24 @@ def plot_supply(spec_dir, image):
 
 
 def plot_startup(spec_dir, image):
+    """Unit current and both Vbe from EN, in the run that starts with every code latch written high."""
     figure, (left, right) = pyplot().subplots(1, 2, figsize=(8.0, 3.4))
     for corner in CORNERS:
         for temp, style in (("-40", "-"), ("125", "--")):
-            time, (unit, vbel, vbeh) = load_wrdata(spec_dir / "wakeup" / f"{corner}_temp_{temp}" / "startup.txt", 3)
+            path = spec_dir / "wakeup" / f"{corner}_temp_{temp}" / "ones" / "wakeup.txt"
+            time, (vbel, vbeh, _, unit) = load_wrdata(path, 4)
+            since = (time - wakeup_bench.ENABLE) * 1e6
             label = f"{corner}, {temp} C"
-            left.plot(time * 1e6, unit * 1e6, style, color=COLOURS[corner], lw=1, label=label)
-            right.plot(time * 1e6, vbel, style, color=COLOURS[corner], lw=1, label=label)
-            right.plot(time * 1e6, vbeh, style, color=COLOURS[corner], lw=0.6)
-    left.set_xlim(0, 25)
-    right.set_xlim(0, 25)
-    left.set_xlabel("time (us), EN rises at 1 us")
+            left.plot(since, unit * 1e6, style, color=COLOURS[corner], lw=1, label=label)
+            right.plot(since, vbel, style, color=COLOURS[corner], lw=1, label=label)
+            right.plot(since, vbeh, style, color=COLOURS[corner], lw=0.6)
+    left.set_xlim(-1, 25)
+    right.set_xlim(-1, 25)
+    left.set_xlabel("time from EN (us)")
     left.set_ylabel("unit bias current (uA)")
     left.grid(alpha=0.3)
     left.legend(fontsize=7)
-    right.set_xlabel("time (us), EN rises at 1 us")
+    right.set_xlabel("time from EN (us)")
     right.set_ylabel("VBEL and VBEH (V)")
     right.grid(alpha=0.3)
     save(figure, image)
@@ -277,6 +292,7 @@ def write(build, integrator_build, core_build, doc, commit=None):
     conversion_us = command_figure(convert_log, "conversion_us")
     vdd = next(c["vdd"] for c in configuration(ROOT / "signoff/ardenz.toml")["corner"] if c["name"] == "typical")
     energy_nj = idd_ua * 1e-6 * vdd * conversion_us * 1e-6 * 1e9
+    wakeup = wakeup_figures(spec_dir)
     noise = {row["where"]: float(row["value"]) for row in read_values(spec_dir / "values.csv")
              if row["row"] == "conversion_noise"}
     if set(noise) != set(CORNERS):
@@ -303,6 +319,9 @@ def write(build, integrator_build, core_build, doc, commit=None):
         vdd=vdd,
         conversion_us=conversion_us,
         noise_typical=noise["typical"],
+        wakeup_bias_us=wakeup["bias_settle_us"],
+        wakeup_vbe_us=wakeup["vbe_settle_us"],
+        wakeup_latches=int(wakeup["latches_high_ones"]),
         noise_slow=noise["slow"],
         noise_fast=noise["fast"],
         fine=FINE_CYCLES,
@@ -544,9 +563,17 @@ the macro powered down and the bench clock running.
 Start-up
 --------
 
-The wakeup bench raises EN at 1 us with VDDA steady and the DAC's static
-load on the core. The unit bias current and both base-emitter voltages settle
-well inside the five-period wake-up wait.
+The wakeup bench starts the whole macro from power-down with VDDA steady.
+Every input comes from a kit buffer at its idle level, and the core's lines
+carry the DAC, the integrators and VCM as in a conversion. Before EN rises,
+one clock pulse with PRE low writes every code latch at one in one run, the
+worst state that a die can power up in, and at zero in the other. The phase
+latches clear while PRE is high, so {wakeup_latches} of the seven code latches
+still held a one as EN rose. From EN, the unit bias current settles within 1%
+in at most {wakeup_bias_us:.1f} us and both base-emitter voltages within
+0.5 mV in at most {wakeup_vbe_us:.1f} us, over every corner, both temperature
+ends and both latch states, inside the five-period (25 us) wake-up wait. The
+plot shows the runs with the latches written at one.
 
 .. image:: datasheet_startup.png
 

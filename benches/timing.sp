@@ -1,8 +1,10 @@
 * Ardenz clock phases with their real loads, and control latch timing
 * Give every node a path to ground. Without it the supply ramp stopped with
 * "timestep too small" on vcm, at ff_cold or at slow depending on how the SWAP
-* load was drawn.
-.option method=gear reltol=1e-4 rshunt=1e12
+* load was drawn. With the latches' clear on PRE it stopped there again, at
+* typical and slow, under ngspice's default trtol of 7; trtol 1, as in the
+* conversion decks, takes it through.
+.option method=gear reltol=1e-4 rshunt=1e12 trtol=1
 
 * Supplies and bench stand-ins ramp up from zero, so the operating point is
 * trivial at every corner.
@@ -73,15 +75,15 @@ XLU_FINE vdda vddd 0 ctl fine_h fine_hb levelup
 XPHASES vddph 0 clk_h ph1 ph1d ph2 ph2d strobe swap phases
 
 * the cells that the phase lines drive
-XPL_RST1 vdda 0 rst1_h rst1_hb ph1 rst1_q rst1_qb phlatch
-XPL_RST2 vdda 0 rst2_h rst2_hb ph1 rst2_q rst2_qb phlatch
-XPL_C4 vdda 0 c4_h c4_hb ph1 c4_q c4_qb phlatch
-XPL_C3 vdda 0 c3_h c3_hb ph1 c3_q c3_qb phlatch
-XPL_C2 vdda 0 c2_h c2_hb ph1 c2_q c2_qb phlatch
-XPL_C1 vdda 0 c1_h c1_hb ph1 c1_q c1_qb phlatch
-XPL_C0 vdda 0 c0_h c0_hb ph1 c0_q c0_qb phlatch
-XPL_GUARD vdda 0 guard_h guard_hb ph1 guard_q guard_qb phlatch
-XPL_FINE vdda 0 fine_h fine_hb ph1 fine_q fine_qb phlatch
+XPL_RST1 vdda 0 rst1_h rst1_hb ph1 pre_h rst1_q rst1_qb phlatch
+XPL_RST2 vdda 0 rst2_h rst2_hb ph1 pre_h rst2_q rst2_qb phlatch
+XPL_C4 vdda 0 c4_h c4_hb ph1 pre_h c4_q c4_qb phlatch
+XPL_C3 vdda 0 c3_h c3_hb ph1 pre_h c3_q c3_qb phlatch
+XPL_C2 vdda 0 c2_h c2_hb ph1 pre_h c2_q c2_qb phlatch
+XPL_C1 vdda 0 c1_h c1_hb ph1 pre_h c1_q c1_qb phlatch
+XPL_C0 vdda 0 c0_h c0_hb ph1 pre_h c0_q c0_qb phlatch
+XPL_GUARD vdda 0 guard_h guard_hb ph1 pre_h guard_q guard_qb phlatch
+XPL_FINE vdda 0 fine_h fine_hb ph1 pre_h fine_q fine_qb phlatch
 XDACP vbel 0 vbel vbeh vdum 0 sump
 + c4_q c3_q c2_q c1_q c0_q c4_qb c3_qb c2_qb c1_qb c0_qb
 + guard_q guard_qb fine_q fine_qb bsd bsdb ph1d ph2d dachalf

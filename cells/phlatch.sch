@@ -9,6 +9,7 @@ C {iopin.sym} -400 -440 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -400 0 0 {name=p3 lab=D}
 C {ipin.sym} -400 -360 0 0 {name=p4 lab=DB}
 C {ipin.sym} -400 -320 0 0 {name=p5 lab=PH1}
+C {ipin.sym} -400 -200 0 0 {name=p8 lab=CLR}
 C {opin.sym} -400 -280 0 0 {name=p6 lab=Q}
 C {opin.sym} -400 -240 0 0 {name=p7 lab=QB}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MNC w=4u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -53,3 +54,9 @@ C {lab_pin.sym} 20 370 0 0 {name=l25 lab=QB}
 C {lab_pin.sym} -20 400 0 0 {name=l26 lab=Q}
 C {lab_pin.sym} 20 430 0 0 {name=l27 lab=VSS}
 C {lab_pin.sym} 20 400 0 0 {name=l28 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 400 0 0 {name=MNCLR w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {clear while PRE is high, so no code reaches the DAC before the first phase 1; overcomes the 1u/0.4u pmos keeper, and carries no current once Q is low} 240 440 0 0 0.15 0.15 {}
+C {lab_pin.sym} 220 370 0 0 {name=l29 lab=Q}
+C {lab_pin.sym} 180 400 0 0 {name=l30 lab=CLR}
+C {lab_pin.sym} 220 430 0 0 {name=l31 lab=VSS}
+C {lab_pin.sym} 220 400 0 0 {name=l32 lab=VSS}

@@ -427,8 +427,8 @@ made each figure.
      - The budget is now bias 12 us and Vbe 15 us at slow, −40 C. Only the
        budget was wrong.
      - vbe_settling_enable on the extracted core in ``signoff/core.toml``
-       (7.4 us at slow, −40 C) and bias_settling_enable in the macro (8.4 us
-       there).
+       (7.4 us at slow, −40 C) and bias_settling_enable on the macro's
+       whole-macro wakeup bench (4.0 us there).
    * - CR5
      - The CPU figures of the plan did not hold together, and a cap on
        devices saves little, because most of a conversion's time is device
@@ -451,3 +451,9 @@ made each figure.
      - core_mismatch: 0.133 C with nominal devices at typical (schematic
        cells, by hand), and 0.206 C worst over the 30 fixed seeds on the
        extracted core in the CI run.
+   * - WK1
+     - Latches powered up at one tie 5 pF a half from VBEL, VBEH to
+       slow-settling VCM; Vbe settled in 25.5 us (slow, −40 C).
+     - serious
+     - Phase latches clear while PRE is high.
+     - vbe_settling_enable, whole-macro wakeup bench.

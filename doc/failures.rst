@@ -520,3 +520,44 @@ the same numerical stop that stands behind the CPU row of the pending list.
 ``make convert`` and ``make mismatch`` now simulate the macro's cells as
 sign-off does, with the core and integrator 1 from their extractions
 (``build/cells/drawn.spice``).
+
+Vbe settled late when the code latches powered up at one
+---------------------------------------------------------
+
+The phase latches of CODE4 to CODE0, GUARD and FINE pass only while PH1 is
+high, and PH1 stays low until the first clock of a conversion, so a die that
+powers up with them at one keeps those ones through the wake-up wait. With a
+code bit at one, its capacitors' bottom plates sit on the DAC bus, which PH2D
+ties to VBEH on the + half and to VBEL on the − half while the clock is held
+low, and their top plates sit on SUMP and SUMN, which PRE holds on VCM. At
+enable VCM rises above 1.6 V within 2 us and decays toward 1.09 V with a time
+constant of about 12 us, and about 5 pF a half draws C·dVCM/dt out of the
+core's outputs. VBEL, fed by the single 2 uA source, came back within 0.5 mV
+of its final value only 25.5 us after EN at slow, −40 C, against 20 us. The
+wakeup bench had loaded the bias and core with fixed capacitors to ground,
+so it never saw the DAC, VCM's real load or the latches' state.
+
+The wakeup bench now starts the whole macro from power-down, its inputs from
+kit buffers at their idle levels, and writes the code latches at one and at
+zero with one clock pulse before EN rises (``ardenz/wakeup_bench.py``). On
+the circuit without the fix below (commit 439e870, by hand with ``signoff
+sim``) it read
+Vbe settling after 25.5 us at slow, −40 C, 14.4 us at slow, 125 C, 10.7 us at
+typical, 125 C, and 12.1 and 6.4 us at fast, −40 and 125 C, with the latches
+written at one, and 2.0 to 3.5 us with them at zero. Its run at typical,
+−40 C stopped with "timestep too small" on QA as the codes fell.
+
+Fix, first attempt: every phase latch clears while PRE is high, through an
+NMOS from Q to VSS whose gate is PRE's level-shifted line. PRE is high
+whenever CLKA is held low and falls half a period before the first PH1, so
+the first code write is untouched and the DAC holds code zero through the
+wake-up wait. Once Q is low the clear carries no current. With it, the same
+bench read Vbe settling in at most 3.54 us and the bias in at most 3.99 us
+at every corner, both temperature ends and both latch states.
+
+The bench itself needed two tries. Started from an operating point with the
+latches held by ``.ic``, it stopped with "timestep too small" on QA 0.46 us
+after EN at slow, −40 C, and its operating point failed at 125 C and at the
+fast corner. Started, as the conversion is, from a VDDA ramp, it stopped on
+QA in the ramp under ngspice's default trtol of 7, and ran at every corner at
+trtol 1, which the conversion decks run at because of their XSPICE devices.

@@ -24,16 +24,17 @@ xlu_pre   VDDA VDDD VSS PRE   pre_h   pre_hb   levelup
 * phases
 xphases VDDA VSS clk_h PH1 PH1D PH2 PH2D STROBE SWAP phases
 
-* controls held while the DAC and Cint1 are connected for phase 2
-xpl_rst1  VDDA VSS rst1_h  rst1_hb  PH1 rst1_q  rst1_qb  phlatch
-xpl_rst2  VDDA VSS rst2_h  rst2_hb  PH1 rst2_q  rst2_qb  phlatch
-xpl_c4    VDDA VSS c4_h    c4_hb    PH1 c4_q    c4_qb    phlatch
-xpl_c3    VDDA VSS c3_h    c3_hb    PH1 c3_q    c3_qb    phlatch
-xpl_c2    VDDA VSS c2_h    c2_hb    PH1 c2_q    c2_qb    phlatch
-xpl_c1    VDDA VSS c1_h    c1_hb    PH1 c1_q    c1_qb    phlatch
-xpl_c0    VDDA VSS c0_h    c0_hb    PH1 c0_q    c0_qb    phlatch
-xpl_guard VDDA VSS guard_h guard_hb PH1 guard_q guard_qb phlatch
-xpl_fine  VDDA VSS fine_h  fine_hb  PH1 fine_q  fine_qb  phlatch
+* controls held while the DAC and Cint1 are connected for phase 2, and cleared
+* while PRE is high, so that no code that a latch powered up in reaches the DAC
+xpl_rst1  VDDA VSS rst1_h  rst1_hb  PH1 pre_h rst1_q  rst1_qb  phlatch
+xpl_rst2  VDDA VSS rst2_h  rst2_hb  PH1 pre_h rst2_q  rst2_qb  phlatch
+xpl_c4    VDDA VSS c4_h    c4_hb    PH1 pre_h c4_q    c4_qb    phlatch
+xpl_c3    VDDA VSS c3_h    c3_hb    PH1 pre_h c3_q    c3_qb    phlatch
+xpl_c2    VDDA VSS c2_h    c2_hb    PH1 pre_h c2_q    c2_qb    phlatch
+xpl_c1    VDDA VSS c1_h    c1_hb    PH1 pre_h c1_q    c1_qb    phlatch
+xpl_c0    VDDA VSS c0_h    c0_hb    PH1 pre_h c0_q    c0_qb    phlatch
+xpl_guard VDDA VSS guard_h guard_hb PH1 pre_h guard_q guard_qb phlatch
+xpl_fine  VDDA VSS fine_h  fine_hb  PH1 pre_h fine_q  fine_qb  phlatch
 
 * capacitor DAC, + half on SUMP and - half on SUMN
 xdacp VBEL VSS  VBEL VBEH VDUM VSS SUMP

@@ -120,7 +120,7 @@ Other targets:
 
 One conversion takes 147 periods of the 200 kHz clock. The logic raises EN and holds CLKA low for five periods while the bias and core settle under a static DAC load. Each SAR step and the guard step take two periods, with integrator 1 reset in Φ1 and integrating once in Φ2 of both periods. The decision strobed at the end of the first period is read on the falling clock edge of the second. Then one reset period applies k_lo, 128 fine cycles run with the two-unit feedback group driven by the comparator through a latch that passes only in Φ1, and a last period reads the final decision.
 
-Between conversions the macro is powered down. EN low clamps the bias and core, and PRE, which the logic holds high whenever CLKA is held low, closes the precharge switches of both integrators. In power-down every output, summing node and CMFB gate then sits on VCM or VBN, both clamped to VSS. Through the wake-up wait the bias lines come up, and each CMFB sense capacitor charges to VCM − VBN, its balance, so the integrators start the first SAR step at their common mode. PRE falls half a period before the first rising edge of CLKA.
+Between conversions the macro is powered down. EN low clamps the bias and core, and PRE, which the logic holds high whenever CLKA is held low, closes the precharge switches of both integrators and clears every phase latch (RST1, RST2, the code, GUARD and FINE), so the DAC holds code zero through the wake-up wait whatever state those latches powered up in. In power-down every output, summing node and CMFB gate then sits on VCM or VBN, both clamped to VSS. Through the wake-up wait the bias lines come up, and each CMFB sense capacitor charges to VCM − VBN, its balance, so the integrators start the first SAR step at their common mode. PRE falls half a period before the first rising edge of CLKA.
 
 The logic reads 135 decisions: five SAR decisions (MSB first), the guard decision and 129 fine decisions d0 to d128, where d0 is strobed at the end of the reset period. The back end computes
 
@@ -155,7 +155,7 @@ The core's unit sources carry 2 uA each, twice the bias cell's unit. In Φ2 the 
 | CODE4 to CODE0 | VDDD | in | DAC code k |
 | GUARD | VDDD | in | adds the half-unit guard capacitor |
 | FINE | VDDD | in | enables the feedback group |
-| PRE | VDDD | in | precharges both integrators (outputs and summing nodes on VCM, CMFB gates on VBN); high whenever CLKA is held low |
+| PRE | VDDD | in | precharges both integrators (outputs and summing nodes on VCM, CMFB gates on VBN) and clears the latched controls; high whenever CLKA is held low |
 | DOUT | VDDD | out | the comparator's decision, held until the next strobe |
 | VDDA, VDDD, VSS | | | analog supply, logic supply, common ground |
 
@@ -211,7 +211,7 @@ Magic extracts each npn13G2 with its emitter size alone, which would leave the P
 
 ## Sign-off
 
-`signoff/ardenz.toml` (kind models) holds every row of `signoff/ardenz.limits.toml`, a copy of the locked limits, and the project's own rows for the phase gaps, the coarse-decision offset, the swap settling, the swap swing and the share of the temperature error left for mismatch. The leaf cells are its cells, and the benches include `spice/ardenz.spice` where they need the whole macro. Integrator 1 and the core have their layout keys there, so every bench that holds them simulates their extracted layouts. `signoff/integrator1.toml` (kind analog) holds the drawn integrator 1 to zero DRC errors and an LVS match, and runs the offset row on its extraction. `signoff/core.toml` (kind analog) does the same for the drawn core, and runs vbe_settling_enable at both temperature ends of every corner and the core's trimmed error over mismatch (core_mismatch) on its extraction. `signoff/pending` lists every row that is not met yet and every part of the specification that is not built yet, and CI prints it.
+`signoff/ardenz.toml` (kind models) holds every row of `signoff/ardenz.limits.toml`, a copy of the locked limits, and the project's own rows for the phase gaps, the coarse-decision offset, the swap settling, the swap swing and the share of the temperature error left for mismatch. The leaf cells are its cells, and the benches include `spice/ardenz.spice` where they need the whole macro. Integrator 1 and the core have their layout keys there, so every bench that holds them simulates their extracted layouts. `signoff/integrator1.toml` (kind analog) holds the drawn integrator 1 to zero DRC errors and an LVS match, and runs the offset row on its extraction. `signoff/core.toml` (kind analog) does the same for the drawn core, and runs vbe_settling_enable on the bias and core alone at both temperature ends of every corner and the core's trimmed error over mismatch (core_mismatch) on its extraction. `signoff/pending` lists every row that is not met yet and every part of the specification that is not built yet, and CI prints it.
 
 The benches are:
 
@@ -220,7 +220,9 @@ The benches are:
 | convert | the whole macro and the control logic (Verilator through d_cosim, outputs through kit buffers) from power-down through one conversion, then the back end, the phase gaps and the swap swing of one fine period; it fails if the core at the end of the wake-up wait is more than 0.5 mV from its operating point in state B |
 | swap | bias, core, both DAC halves at their heaviest code and the phase generator from a supply ramp, 20 periods and then one 30 us period; VBEL and VBEH at every sampling instant against their values at the end of the long phases, and the swap swing of the long period |
 | core_mismatch (`signoff/core.toml`) | bias and core at their DC operating points in both states at 0, 100, −40 and 125 C (reltol 1e-6), then `ardenz.core_error`: μ with the back end's α, the two-point trim at 0 and 100 C and the worst error at −40 and 125 C, 30 mismatch samples |
-| wakeup, powerup | bias and core with their static DAC load, from EN and from the end of a 100 us supply ramp |
+| wakeup | the whole macro from EN with VDDA steady, its inputs from kit buffers at their idle levels; before EN, one clock pulse with PRE low writes the code latches at one in one run and at zero in the other, and the worse run gives the figures |
+| wakeup (`signoff/core.toml`, `benches/core_wakeup.sp`) | bias and core from EN with a static DAC load, for the core's own vbe_settling_enable |
+| powerup | bias and core with their static DAC load, from the end of a 100 us supply ramp |
 | standby | the whole macro powered down with the bench clock running |
 | offset | integrator 1 with its DAC load and the bias cell, zero input, 30 mismatch samples |
 | int1_loop, int2_loop | loop gain of each integrator in both phases and of each CMFB loop, biased by the bias cell |
@@ -234,7 +236,7 @@ The planted faults are patches that sign-off applies to a copy of the project:
 
 | fault | slip | caught by |
 |---|---|---|
-| `bias_startup_gate` | the bias cell's start-up kick transistor has its gate on VSS instead of the sense node | bias_settling_enable |
+| `bias_startup_gate` | the bias cell's start-up kick transistor has its gate on VSS instead of the sense node | bias_settling_ramp, through the short powerup deck |
 | `core_qb_node` | QB's collector and base are wired to NA instead of NB in the core's layout | LVS of `signoff/core.toml` |
 | `core_source_ratio` | two of the five steered cascodes (MPCF4, MPCF5) drain into VDUM in the core's schematic and layout alike, so the core runs at 3:1 and X (about 34 at −40 C) leaves the SAR range at the cold end | trimmed_error, through the model bench, at every corner |
 | `core_swap_pin` | the gates that SWAP drives inside the core are tied to VDDA, its power-down level, in the core's schematic and layout alike, so the pair never swaps | core_mismatch of `signoff/core.toml`, over 30 mismatch samples |
