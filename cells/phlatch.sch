@@ -54,8 +54,8 @@ C {lab_pin.sym} 20 370 0 0 {name=l25 lab=QB}
 C {lab_pin.sym} -20 400 0 0 {name=l26 lab=Q}
 C {lab_pin.sym} 20 430 0 0 {name=l27 lab=VSS}
 C {lab_pin.sym} 20 400 0 0 {name=l28 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 400 0 0 {name=MNCLR w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {clear while PRE is high, so no code reaches the DAC before the first phase 1; overcomes the 1u/0.4u pmos keeper, and carries no current once Q is low} 240 440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 400 0 0 {name=MNCLR w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {clear while PRE is high, so no code reaches the DAC before the first phase 1; twice the keeper nmos, well over the 1u/0.4u pmos keeper, and no current once Q is low} 240 440 0 0 0.15 0.15 {}
 C {lab_pin.sym} 220 370 0 0 {name=l29 lab=Q}
 C {lab_pin.sym} 180 400 0 0 {name=l30 lab=CLR}
 C {lab_pin.sym} 220 430 0 0 {name=l31 lab=VSS}

@@ -547,13 +547,24 @@ typical, 125 C, and 12.1 and 6.4 us at fast, −40 and 125 C, with the latches
 written at one, and 2.0 to 3.5 us with them at zero. Its run at typical,
 −40 C stopped with "timestep too small" on QA as the codes fell.
 
-Fix, first attempt: every phase latch clears while PRE is high, through an
-NMOS from Q to VSS whose gate is PRE's level-shifted line. PRE is high
-whenever CLKA is held low and falls half a period before the first PH1, so
-the first code write is untouched and the DAC holds code zero through the
-wake-up wait. Once Q is low the clear carries no current. With it, the same
-bench read Vbe settling in at most 3.54 us and the bias in at most 3.99 us
-at every corner, both temperature ends and both latch states.
+Fix: every phase latch clears while PRE is high, through an NMOS from Q to
+VSS whose gate is PRE's level-shifted line. PRE is high whenever CLKA is
+held low and falls half a period before the first PH1, so the first code
+write is untouched and the DAC holds code zero through the wake-up wait.
+Once Q is low the clear carries no current. With a 1u/0.45u clear (commit
+ee1944e) the same bench read Vbe settling in at most 3.54 us and the bias in
+at most 3.99 us at every corner, both temperature ends and both latch
+states, but in ``make check`` on a fresh clone the conversion stopped with
+"timestep too small" on QA at phase edges, at 95.02 us at typical and
+120.03 us at slow; fast ran to its end. The conversion decks of that commit
+and of the variants below differ only in the clear's lines. Four variants,
+each converted at typical and slow by hand with ``signoff sim``, all ran to
+their end with the same X as each other (x_error −0.00623 and −0.00774): the
+clear at 2u/0.45u, the clear on the five code latches, GUARD and FINE alone,
+a 4u/0.4u PMOS from QB to VDDA on PRE's inverted line, and that PMOS on the
+code latches alone. The 2u/0.45u NMOS on all nine latches is the fix, the
+nearest to the first; the stop belongs to the numerical one of the CPU row
+in ``signoff/pending``.
 
 The bench itself needed two tries. Started from an operating point with the
 latches held by ``.ic``, it stopped with "timestep too small" on QA 0.46 us
