@@ -32,9 +32,9 @@ ENABLE = 25e-6
 WINDOW = 60e-6
 STOP = ENABLE + WINDOW
 STEP = 50e-9
-# With ngspice's default trtol of 7 the supply ramp stopped with "timestep too
-# small" on QA at the slow corner. The conversion decks pass the same ramp at
-# trtol 1, which their XSPICE devices force, and so does this bench.
+# The conversion decks run at trtol 1, which their XSPICE devices force, and
+# this bench takes the same, so that the macro meets the same time-step
+# control through the same supply ramp.
 TRTOL = 1
 BIAS_BAND = 0.01
 VBE_BAND = 0.5e-3

@@ -1,10 +1,8 @@
 * Ardenz clock phases with their real loads, and control latch timing
 * Give every node a path to ground. Without it the supply ramp stopped with
 * "timestep too small" on vcm, at ff_cold or at slow depending on how the SWAP
-* load was drawn. With the latches' clear on PRE it stopped there again, at
-* typical and slow, under ngspice's default trtol of 7; trtol 1, as in the
-* conversion decks, takes it through.
-.option method=gear reltol=1e-4 rshunt=1e12 trtol=1
+* load was drawn.
+.option method=gear reltol=1e-4 rshunt=1e12
 
 * Supplies and bench stand-ins ramp up from zero, so the operating point is
 * trivial at every corner.
