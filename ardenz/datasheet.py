@@ -149,6 +149,11 @@ def wakeup_figures(spec_dir):
     return worst
 
 
+def latch_count(count):
+    """The number of code latches in words, of the seven."""
+    return "no code latch" if count == 0 else f"{count} of the seven code latches"
+
+
 def pyplot():
     """matplotlib's pyplot without a display."""
     import matplotlib
@@ -218,6 +223,10 @@ def plot_startup(spec_dir, image):
         for temp, style in (("-40", "-"), ("125", "--")):
             path = spec_dir / "wakeup" / f"{corner}_temp_{temp}" / "ones" / "wakeup.txt"
             time, (vbel, vbeh, _, unit) = load_wrdata(path, 4)
+            # from just before EN: in the supply ramp the replica runs from its
+            # own steady supply and carries no meaning
+            shown = time >= wakeup_bench.ENABLE - 1e-6
+            time, vbel, vbeh, unit = time[shown], vbel[shown], vbeh[shown], unit[shown]
             since = (time - wakeup_bench.ENABLE) * 1e6
             label = f"{corner}, {temp} C"
             left.plot(since, unit * 1e6, style, color=COLOURS[corner], lw=1, label=label)
@@ -321,7 +330,7 @@ def write(build, integrator_build, core_build, doc, commit=None):
         noise_typical=noise["typical"],
         wakeup_bias_us=wakeup["bias_settle_us"],
         wakeup_vbe_us=wakeup["vbe_settle_us"],
-        wakeup_latches=int(wakeup["latches_high_ones"]),
+        wakeup_latches=latch_count(int(wakeup["latches_high_ones"])),
         noise_slow=noise["slow"],
         noise_fast=noise["fast"],
         fine=FINE_CYCLES,
@@ -568,8 +577,8 @@ Every input comes from a kit buffer at its idle level, and the core's lines
 carry the DAC, the integrators and VCM as in a conversion. Before EN rises,
 one clock pulse with PRE low writes every code latch at one in one run, the
 worst state that a die can power up in, and at zero in the other. The phase
-latches clear while PRE is high, so {wakeup_latches} of the seven code latches
-still held a one as EN rose. From EN, the unit bias current settles within 1%
+latches clear while PRE is high, and {wakeup_latches} still held a one as EN
+rose. From EN, the unit bias current settles within 1%
 in at most {wakeup_bias_us:.1f} us and both base-emitter voltages within
 0.5 mV in at most {wakeup_vbe_us:.1f} us, over every corner, both temperature
 ends and both latch states, inside the five-period (25 us) wake-up wait. The

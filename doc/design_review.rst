@@ -356,7 +356,7 @@ Review of the fourth landing and of the core layout
 The landed macro with the swapped pair was read again, and the plan's core
 layout was then reviewed against the core's netlist. These rows carry both
 sets of cases. A run named here is a bench of ``signoff/ardenz.toml`` or of
-``signoff/core.toml``, and the README's results table gives the CI run that
+``signoff/core.toml``, and the README's results table gives the run that
 made each figure.
 
 .. list-table::
@@ -378,7 +378,7 @@ made each figure.
        edge and the sense switches' reconnection at least 20 ns before the
        plates join. The residue at the sampling instant stays inside the
        swap-settling row.
-     - phase_gap, still pending (1.90 ns at typical in the CI run named in
+     - phase_gap, still pending (1.90 ns at typical in the run named in
        the README), and swap_settling (0.2 uV at slow in that run).
    * - CR1
      - Once the core is drawn and its layout key is in the macro's
@@ -390,7 +390,7 @@ made each figure.
        netlists, the layout and the extraction, so LVS still matches.
      - core_source_ratio, caught by trimmed_error at every corner, and
        core_swap_pin, caught by core_mismatch in ``signoff/core.toml``, in
-       the CI run named in the README. On the schematic cells the core's
+       the run named in the README. On the schematic cells the core's
        row read 1.65 C worst with the pair that never swaps.
    * - CR2
      - The core's mismatch deck drives SWAP itself and nominal QA and QB are
@@ -403,7 +403,7 @@ made each figure.
        swaps.
      - swap_swing of convert and swap_swing_core of swap, each within 0.9
        to 1.1 at every corner: 1.0000 to 1.0001 on the extracted core in the
-       CI run. A pair tied so that it never swaps read 0 on the swap deck,
+       run named in the README. A pair tied so that it never swaps read 0 on the swap deck,
        by hand.
    * - CR3
      - Magic extracts the npn13G2 with its emitter size alone, so the kit's
@@ -450,7 +450,7 @@ made each figure.
        back end's α through ``ardenz.core_error``.
      - core_mismatch: 0.133 C with nominal devices at typical (schematic
        cells, by hand), and 0.206 C worst over the 30 fixed seeds on the
-       extracted core in the CI run.
+       extracted core in the run named in the README.
    * - WK1
      - Latches powered up at one tie 5 pF a half from VBEL, VBEH to
        slow-settling VCM; Vbe settled in 25.5 us (slow, −40 C).

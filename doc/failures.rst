@@ -541,11 +541,11 @@ The wakeup bench now starts the whole macro from power-down, its inputs from
 kit buffers at their idle levels, and writes the code latches at one and at
 zero with one clock pulse before EN rises (``ardenz/wakeup_bench.py``). On
 the circuit without the fix below (commit 439e870, by hand with ``signoff
-sim``) it read
-Vbe settling after 25.5 us at slow, −40 C, 14.4 us at slow, 125 C, 10.7 us at
-typical, 125 C, and 12.1 and 6.4 us at fast, −40 and 125 C, with the latches
-written at one, and 2.0 to 3.5 us with them at zero. Its run at typical,
-−40 C stopped with "timestep too small" on QA as the codes fell.
+sim``) it read Vbe settling after 25.5 us at slow, −40 C, 14.4 us at slow,
+125 C, 10.7 us at typical, 125 C, and 12.1 and 6.4 us at fast, −40 and
+125 C, with the latches written at one, and 2.0 to 3.5 us with them at zero.
+Its run at typical, −40 C stopped with "timestep too small" on QA as the
+codes fell.
 
 Fix: every phase latch clears while PRE is high, through an NMOS from Q to
 VSS whose gate is PRE's level-shifted line. PRE is high whenever CLKA is
@@ -564,11 +564,14 @@ clear at 2u/0.45u, the clear on the five code latches, GUARD and FINE alone,
 a 4u/0.4u PMOS from QB to VDDA on PRE's inverted line, and that PMOS on the
 code latches alone. The 2u/0.45u NMOS on all nine latches is the fix, the
 nearest to the first; the stop belongs to the numerical one of the CPU row
-in ``signoff/pending``.
+in ``signoff/pending``. With it, ``make check`` on a fresh clone of commit
+e6c9c62 converted at all three corners and read Vbe settling in at most
+3.58 us and the bias in at most 3.99 us from EN.
 
 The bench itself needed two tries. Started from an operating point with the
 latches held by ``.ic``, it stopped with "timestep too small" on QA 0.46 us
 after EN at slow, −40 C, and its operating point failed at 125 C and at the
 fast corner. Started, as the conversion is, from a VDDA ramp, it stopped on
-QA in the ramp under ngspice's default trtol of 7, and ran at every corner at
-trtol 1, which the conversion decks run at because of their XSPICE devices.
+QA in the ramp at slow, −40 C under ngspice's default trtol of 7 with the 1u
+clear, and ran at every corner at trtol 1, which the conversion decks run at
+because of their XSPICE devices; it keeps trtol 1.

@@ -20,54 +20,55 @@ EN-|  bias  |----->|  core  |----->| dachalf  |---->| integrator1 |----->| integ
 
 ## Results
 
-Every figure below comes from the run of `.ci/run` on a fresh clone of commit 01596db on 2026-12-21, with an empty HOME (CI's `signoff run` of each configuration, run folders in `build/signoff/NAME/spec/`). The macro's spec check ended OPEN with 27 of 29 items met, the two misses being the pending phase_gap and coarse_decision_offset. Every planted fault was caught, `signoff/core.toml` and `signoff/integrator1.toml` passed, and the whole run took 56 min 2 s on 8 cores. A second run of `.ci/run` on a fresh clone of commit 10b2d6f, which adds the drawn netlist of `make convert` and the check for Magic and netgen, gave every figure the same, in 64 min 16 s with a `make convert` running beside it. The committed doc/datasheet.rst and its plots were written by `make datasheet` from the outputs of the run on 01596db. Every CI run writes them again.
+Every figure below comes from `make check`, the command that CI runs, on a fresh clone of commit e6c9c62 on 2026-12-22 with an empty HOME (its `signoff run` of each configuration, run folders in `build/signoff/NAME/spec/`). The macro's spec check ended OPEN with 27 of 29 items met, the two misses being the pending phase_gap and coarse_decision_offset. Every planted fault was caught, `signoff/core.toml` and `signoff/integrator1.toml` passed, and the run took 48 min 4 s on 8 cores. The committed doc/datasheet.rst and its plots were written by `ardenz.datasheet` from the outputs of that run. Every CI run writes them again.
 
 In every macro bench the bipolar core and integrator 1 are simulated from their extracted layouts, and the other blocks from their schematics.
 
-| row | limit | typical | slow | fast | from | run |
+| row | limit | typical | slow | fast | from | bench |
 |---|---|---|---|---|---|---|
-| x_accuracy_typical, x_accuracy (converted X minus X of the core's operating point) | ±0.02 | −0.00623 (X 15.925) | −0.00750 (X 23.182) | −0.00579 (X 9.844) | extracted core and integrator 1 | CI, convert |
-| model_agreement (model X minus transistor X) | ±0.01 | +0.00048 | +0.00716 | +0.00048 | model and extracted core and integrator 1 | CI, convert |
-| converting_current | ≤ 40 uA | 33.4 uA | | | extracted core and integrator 1 | CI, convert |
-| trimmed_error (two-point trim at 0 and 100 C, −40 to 125 C) | ±2.0 C | 0.131 C | 0.132 C | −0.136 C | model | CI, model |
-| trimmed_error_mismatch, 30 mismatch samples | ±2.0 C | 0.240 C worst | | | model | CI, model |
-| mismatch_budget (project row), 30 mismatch samples | ±0.5 C | 0.240 C worst | | | model | CI, model |
-| one_point_error (stretch, one-point trim at 25 C) | ±1.0 C | 0.149 C | 0.281 C | −0.797 C | model | CI, model |
-| one_point_error_mismatch (stretch, project row), 30 mismatch samples | ±1.0 C | 1.232 C worst, not met | | | model | CI, model |
-| core_mismatch (project row, `signoff/core.toml`), 30 mismatch samples | ±0.5 C | 0.206 C worst | | | extracted core | CI, core_mismatch |
-| bias_settling_enable (−40 C / 125 C) | ≤ 20 us | 6.3 / 4.8 us | 8.4 / 6.2 us | 4.6 / 3.6 us | extracted core | CI, wakeup |
-| vbe_settling_enable (−40 C / 125 C), in both configurations | ≤ 20 us | 5.5 / 4.6 us | 7.4 / 5.9 us | 4.0 / 3.4 us | extracted core | CI, wakeup |
-| bias_settling_ramp, vbe_settling_ramp | ≤ 20 us | 0 us | 0 us | 0 us | extracted core | CI, powerup (settled before the ramp ends) |
-| swap_settling (project row) | ≤ 0.7 uV | 0 uV | 0.2 uV | 0 uV | extracted core | CI, swap |
-| swap_swing (project row, in the macro) | 0.9 to 1.1 | 1.0001 | 1.0001 | 1.0000 | extracted core and integrator 1 | CI, convert |
-| swap_swing_core (project row, short deck) | 0.9 to 1.1 | 1.0000 | 1.0000 | 1.0000 | extracted core | CI, swap |
-| standby_current | ≤ 100 nA | | | 26.0 nA | extracted core and integrator 1 | CI, standby |
-| integrator_offset, 30 mismatch samples | ±0.5 mV | −0.353 mV worst | | | extracted integrator 1 | CI, offset |
-| integrator1_phase_margin | ≥ 60° | 87.8° | 87.7° | 86.3° | extracted integrator 1 | CI, int1_loop |
-| integrator1_cm_phase_margin | ≥ 45° | 76.3° | 77.0° | 76.1° | extracted integrator 1 | CI, int1_loop |
-| integrator2_phase_margin | ≥ 60° | 83.7° | 84.5° | 84.0° | schematic | CI, int2_loop |
-| integrator2_cm_phase_margin | ≥ 45° | 84.4° | 84.6° | 84.5° | schematic | CI, int2_loop |
-| conversion_noise (stretch, estimate from .noise) | ≤ 0.03 C | 0.026 C | 0.017 C | 0.042 C | extracted core and integrator 1 | CI, noise |
-| logic_bench | 0 failures | 0 of 1039 checks | | | logic around the ideal model | CI, logic (Icarus) |
-| logic_reset | 0 unknown outputs | 0 | | | | CI, reset (Icarus) |
-| logic_setup_slack, logic_hold_slack, logic_route | ≥ 0 ns, ≥ 0 ns, 0 | 1499.0 ns, 0.18 ns, 0 | | | | CI, flow (OpenROAD, slow and fast cell corners) |
-| phase_gap (project row) | ≥ 20 ns | 1.90 ns | 2.50 ns | 1.94 ns | extracted core and integrator 1 | CI, convert, not met |
-| phase_sequence (project row) | ≤ 300 ns | 40.4 ns | 45.3 ns | 45.8 ns | extracted core and integrator 1 | CI, convert |
+| x_accuracy_typical, x_accuracy (converted X minus X of the core's operating point) | ±0.02 | −0.00623 (X 15.925) | −0.00774 (X 23.182) | −0.00579 (X 9.844) | extracted core and integrator 1 | convert |
+| model_agreement (model X minus transistor X) | ±0.01 | +0.00048 | +0.00739 | +0.00048 | model and extracted core and integrator 1 | convert |
+| converting_current | ≤ 40 uA | 33.4 uA | | | extracted core and integrator 1 | convert |
+| trimmed_error (two-point trim at 0 and 100 C, −40 to 125 C) | ±2.0 C | 0.131 C | 0.132 C | −0.136 C | model | model |
+| trimmed_error_mismatch, 30 mismatch samples | ±2.0 C | 0.240 C worst | | | model | model |
+| mismatch_budget (project row), 30 mismatch samples | ±0.5 C | 0.240 C worst | | | model | model |
+| one_point_error (stretch, one-point trim at 25 C) | ±1.0 C | 0.149 C | 0.281 C | −0.797 C | model | model |
+| one_point_error_mismatch (stretch, project row), 30 mismatch samples | ±1.0 C | 1.232 C worst, not met | | | model | model |
+| core_mismatch (project row, `signoff/core.toml`), 30 mismatch samples | ±0.5 C | 0.206 C worst | | | extracted core | core_mismatch |
+| bias_settling_enable (−40 C / 125 C), whole macro, the worse of the runs with the code latches written at one and at zero | ≤ 20 us | 3.0 / 2.5 us | 4.0 / 3.3 us | 2.4 / 2.1 us | extracted core and integrator 1 | wakeup |
+| vbe_settling_enable (−40 C / 125 C), the same runs | ≤ 20 us | 2.7 / 2.4 us | 3.6 / 3.1 us | 2.2 / 2.0 us | extracted core and integrator 1 | wakeup |
+| vbe_settling_enable (−40 C / 125 C), `signoff/core.toml`, bias and core alone with a static DAC load | ≤ 20 us | 5.5 / 4.6 us | 7.4 / 5.9 us | 4.0 / 3.4 us | extracted core | wakeup |
+| bias_settling_ramp, vbe_settling_ramp | ≤ 20 us | 0 us | 0 us | 0 us | extracted core | powerup (settled before the ramp ends) |
+| swap_settling (project row) | ≤ 0.7 uV | 0 uV | 0.2 uV | 0 uV | extracted core | swap |
+| swap_swing (project row, in the macro) | 0.9 to 1.1 | 1.0001 | 1.0001 | 1.0000 | extracted core and integrator 1 | convert |
+| swap_swing_core (project row, short deck) | 0.9 to 1.1 | 1.0000 | 1.0000 | 1.0000 | extracted core | swap |
+| standby_current | ≤ 100 nA | | | 25.0 nA | extracted core and integrator 1 | standby |
+| integrator_offset, 30 mismatch samples | ±0.5 mV | −0.353 mV worst | | | extracted integrator 1 | offset |
+| integrator1_phase_margin | ≥ 60° | 87.8° | 87.7° | 86.3° | extracted integrator 1 | int1_loop |
+| integrator1_cm_phase_margin | ≥ 45° | 76.3° | 77.0° | 76.1° | extracted integrator 1 | int1_loop |
+| integrator2_phase_margin | ≥ 60° | 83.7° | 84.5° | 84.0° | schematic | int2_loop |
+| integrator2_cm_phase_margin | ≥ 45° | 84.4° | 84.6° | 84.5° | schematic | int2_loop |
+| conversion_noise (stretch, estimate from .noise) | ≤ 0.03 C | 0.026 C | 0.017 C | 0.042 C | extracted core and integrator 1 | noise |
+| logic_bench | 0 failures | 0 of 1039 checks | | | logic around the ideal model | logic (Icarus) |
+| logic_reset | 0 unknown outputs | 0 | | | | reset (Icarus) |
+| logic_setup_slack, logic_hold_slack, logic_route | ≥ 0 ns, ≥ 0 ns, 0 | 1499.0 ns, 0.18 ns, 0 | | | | flow (OpenROAD, slow and fast cell corners) |
+| phase_gap (project row) | ≥ 20 ns | 1.90 ns | 2.50 ns | 1.94 ns | extracted core and integrator 1 | convert, not met |
+| phase_sequence (project row) | ≤ 300 ns | 40.4 ns | 45.3 ns | 45.8 ns | extracted core and integrator 1 | convert |
 
-Each conversion starts from power-down, with VDDA ramped up from zero. The converted X agrees with the core's two-state operating point within 0.0075 at every corner, with n as the operating point predicts, and the core at the end of the wake-up wait sits within 0.22 mV of its operating point in state B. QA's own node steps by VBEH − VBEL within 0.01% at each swap at every corner, so the pair swaps in the macro as drawn. The model reads within 0.0072 of the transistors. At the slow corner that difference grew from +0.0045 with the schematic core to +0.0072 with the extracted one, because the converted X moved down by 0.003 while the model's X did not, and the slow corner's shift still has no cause (doc/failures.rst). With the pair swapped, the trimmed error over the 30 mismatch samples is 0.240 C worst, inside the 0.5 C share that the error budget leaves for mismatch, and the drawn core on its own reads 0.206 C worst at its operating points over the same seeds. The one-point trim over the model's samples reaches 1.232 C, so that stretch row is missed. Whole conversions at mismatch seeds 8 and 26 read X about 0.019 below their own core, and seed 24, with the 6 us ramp, 0.0085 below, with the schematic core (doc/conversions.rst). The phase gaps and the coarse-decision budget are not met and stand in `signoff/pending` with their reasons, with every other open item.
+Each conversion starts from power-down, with VDDA ramped up from zero. The converted X agrees with the core's two-state operating point within 0.0078 at every corner, with n as the operating point predicts, and the core at the end of the wake-up wait sits within 0.015 mV of its operating point in state B. QA's own node steps by VBEH − VBEL within 0.01% at each swap at every corner, so the pair swaps in the macro as drawn. The model reads within 0.0074 of the transistors. At the slow corner that difference grew from +0.0045 with the schematic core to +0.0072 with the extracted one, because the converted X moved down by 0.003 while the model's X did not, and the slow corner's shift still has no cause (doc/failures.rst). It grew to +0.0074 once the phase latches cleared on PRE. In the slow conversion before that change, five code latches had powered up at one and held it through the wake-up wait, and the core ended the wait 0.22 mV from its operating point, against 0.014 mV now (by hand with `signoff sim` and a cut of the same deck on the circuit of commit 4feb6dd). With the pair swapped, the trimmed error over the 30 mismatch samples is 0.240 C worst, inside the 0.5 C share that the error budget leaves for mismatch, and the drawn core on its own reads 0.206 C worst at its operating points over the same seeds. The one-point trim over the model's samples reaches 1.232 C, so that stretch row is missed. Whole conversions at mismatch seeds 8 and 26 read X about 0.019 below their own core, and seed 24, with the 6 us ramp, 0.0085 below, with the schematic core (doc/conversions.rst). The phase gaps and the coarse-decision budget are not met and stand in `signoff/pending` with their reasons, with every other open item.
 
 Every figure that the extracted core replaced moved little from the schematic core's run on commit 8c87844. x_error moved by +0.0002 at typical, −0.0031 at slow and 0.0000 at fast, the converting current by +0.16 uA, standby by −0.6 nA, and the wake-up times by less than 0.03 us. A mismatch sample's figures are not comparable between the two runs, because ngspice draws mismatch in the order of expansion and the extraction lists the core's devices in another order than the schematic.
 
-| stage of `.ci/run` | time |
+| stage of `make check` | time |
 |---|---|
-| `signoff/ardenz.toml`, whole | 3,304 s |
-| its spec check | 2,868 s |
-| its planted faults | 435 s |
-| `signoff/core.toml`, whole, beside it | 191 s |
-| `signoff/integrator1.toml`, whole, beside it | 148 s |
-| `.ci/run`, total | 56 min 2 s |
+| `signoff/ardenz.toml`, whole | 2,838 s |
+| its spec check | 2,516 s |
+| its planted faults | 321 s |
+| `signoff/core.toml`, whole, beside it | 192 s |
+| `signoff/integrator1.toml`, whole, beside it | 147 s |
+| `make check`, total | 48 min 4 s |
 
-One conversion with the model beside it took 2,457 to 2,539 CPU-seconds in that CI run, and a model bench run took 100 to 124 CPU-seconds. The three conversions run side by side and set the length of the macro's spec check.
+One conversion with the model beside it took 2,179 to 2,198 CPU-seconds in that run, a model bench run 100 to 132 CPU-seconds, and the wakeup bench 161 to 200 CPU-seconds a corner and temperature for its two runs. The three conversions run side by side and set the length of the macro's spec check.
 
 `make convert` on a fresh clone of commit f660151 with an empty HOME, which simulates the macro's cells as drawn (`build/cells/drawn.spice`), printed X = 15.92522, x_error = −0.00623 against the core's operating point at 15.93146, μ = 0.354868, x_model = 15.92570 and T = 27.058 C at typical, the same X as the CI run at typical. It took 2,996 CPU-seconds, on a machine shared with a CI run.
 
