@@ -410,7 +410,7 @@ Ports
    * - PRE
      - VDDD
      - in
-     - precharges both integrators while CLKA is held low
+     - precharges both integrators and clears the latched controls while CLKA is held low
    * - DOUT
      - VDDD
      - out
