@@ -453,7 +453,7 @@ made each figure.
        extracted core in the run named in the README.
    * - WK1
      - Latches powered up at one tie 5 pF a half from VBEL, VBEH to
-       slow-settling VCM; Vbe settled in 25.5 us (slow, −40 C).
+       slow-settling VCM; Vbe settled in 25.5 us (slow, −40 C, 439e870).
      - serious
      - Phase latches clear while PRE is high.
      - vbe_settling_enable, whole-macro wakeup bench.

@@ -566,7 +566,10 @@ code latches alone. The 2u/0.45u NMOS on all nine latches is the fix, the
 nearest to the first; the stop belongs to the numerical one of the CPU row
 in ``signoff/pending``. With it, ``make check`` on a fresh clone of commit
 e6c9c62 converted at all three corners and read Vbe settling in at most
-3.58 us and the bias in at most 3.99 us from EN.
+3.58 us and the bias in at most 3.99 us from EN. The timing deck (``benches/timing.sp``,
+by hand at the three locked corners) had also stopped with "timestep too
+small" on vcm in its supply ramp at typical and slow with the 1u clear; with
+the 2u clear it runs at its own trtol of 7.
 
 The bench itself needed two tries. Started from an operating point with the
 latches held by ``.ic``, it stopped with "timestep too small" on QA 0.46 us
